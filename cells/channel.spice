@@ -1,0 +1,47 @@
+.include ota.spice
+.include trim_dac.spice
+.include feedback.spice
+.include sample_hold.spice
+.include comparator.spice
+.include bus_buffer.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.subckt channel vdd vss iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec
+xcore vdd vss iref vref bitline bitline out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec channel_core
+.ends
+
+* the OTA's inverting gate and output are pins here so the loop-gain and noise benches can reach them
+.subckt channel_core vdd vss iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec
+
+* logic drivers
+xbuf_trim4 trim4 vss vss vdd vdd trim_buffered4 sky130_fd_sc_hd__buf_2
+xbuf_trim3 trim3 vss vss vdd vdd trim_buffered3 sky130_fd_sc_hd__buf_2
+xbuf_trim2 trim2 vss vss vdd vdd trim_buffered2 sky130_fd_sc_hd__buf_2
+xbuf_trim1 trim1 vss vss vdd vdd trim_buffered1 sky130_fd_sc_hd__buf_2
+xbuf_trim0 trim0 vss vss vdd vdd trim_buffered0 sky130_fd_sc_hd__buf_2
+xbuf_rst rst vss vss vdd vdd rst_buffered sky130_fd_sc_hd__buf_2
+* sample drives both hold gates and their inverters
+xbuf_sample sample vss vss vdd vdd sample_buffered sky130_fd_sc_hd__buf_4
+xbuf_cmp_clk cmp_clk vss vss vdd vdd cmp_clk_buffered sky130_fd_sc_hd__buf_2
+xbuf_dec dec_latched vss vss vdd vdd dec sky130_fd_sc_hd__buf_2
+
+* charge amplifier
+xota vdd vss iref vref ota_inn out fold_a fold_b vbn ota
+xtrim vdd vss vbn trim_buffered4 trim_buffered3 trim_buffered2 trim_buffered1 trim_buffered0 fold_a fold_b trim_dac
+xfeedback vdd vss rst_buffered bitline out feedback
+
+* hold and reference hold
+xhold vdd vss sample_buffered out hold sample_hold
+xref_hold vdd vss sample_buffered vref ref_hold sample_hold
+
+* offset comparator
+xcomparator vdd vss cmp_clk_buffered hold ref_hold dec_latched comparator
+
+* column bus driver
+xbus vdd vss vbn hold bus bus_buffer
+
+* top-level wiring
+cw_sample sample_buffered vss 10f
+cw_vbn vbn vss 10f
+cw_out out vss 5f
+.ends
