@@ -27,7 +27,7 @@ CHANNEL_RUN := build/signoff/jalcar.sim.channel/spec/channel/tt
 .PHONY: channel
 channel: rtl
 	signoff sim signoff/jalcar.toml channel --corner tt
-	python3 doc/plot_channel.py $(CHANNEL_RUN)/channel.dat doc/channel_tt.png
+	PYTHONPATH=. python3 doc/plot_channel.py $(CHANNEL_RUN)/channel.dat doc/channel_tt.png
 
 # every check of the sign-off, then what is still open
 .PHONY: test

@@ -30,11 +30,15 @@ rdc bitline out 1t noisy=0
 
 xdut vdd 0 iref vref bitline bitline out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec channel_core
 
+* gmin well below the 1 TOhm dc path, or it shifts the read operating point
+.option gmin=1e-15
+
 .control
 op
 noise v(bus) vvref dec 20 1k 1g
 setplot noise2
-let noise_mv = sqrt(onoise_total) * 1000
+* onoise_total is already the rms value
+let noise_mv = onoise_total * 1000
 echo "noise_mv = $&noise_mv"
 .endc
 .end

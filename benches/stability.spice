@@ -33,6 +33,9 @@ rdc bitline out 1t noisy=0
 
 xdut vdd 0 iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec channel_core
 
+* gmin well below the 1 TOhm dc path, or it shifts the read operating point
+.option gmin=1e-15
+
 .control
 
 * reset tracking

@@ -36,15 +36,14 @@ vsupply_value supply_value 0 {vdd}
 .control
 op
 let ramp_time = v(ramp_value)
-let supply_final = v(supply_value)
 let stop = ramp_time + 4u
-save v(vdd) @m.xdut.xcore.xota.xtail.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(supply_value) @m.xdut.xcore.xota.xtail.msky130_fd_pr__nfet_01v8[id]
 tran 1n $&stop 0 5n
 
 let tail_current = @m.xdut.xcore.xota.xtail.msky130_fd_pr__nfet_01v8[id]
 let final_current = tail_current[length(tail_current) - 1]
 let deviation = abs(tail_current / final_current - 1)
-let supply_share = v(vdd) / supply_final
+let supply_share = v(vdd) / vecmax(v(supply_value))
 meas tran supply_valid when supply_share=0.95 rise=1
 meas tran last_outside when deviation=0.01 cross=last
 let settle = (last_outside - supply_valid) * 1e6
