@@ -8,6 +8,7 @@ rclk clk_source clk_in 100
 xclock clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * hold capacitors, +1 mV, then -1 mV and +1 mV again, each flip while the clock is low
+* the first trial only sets dec, the second and third are timed
 chold inp 0 2p
 cref_hold inn 0 2p
 .ic v(inp)=0.7505 v(inn)=0.7495
@@ -25,7 +26,7 @@ tran 0.02n 600n 0 0.05n
 let clock_share = v(clk) / v(vdd)
 let dec_share = v(dec) / v(vdd)
 let difference = v(inp) - v(inn)
-meas tran decide_up trig clock_share val=0.5 rise=1 targ dec_share val=0.5 rise=1
+meas tran decide_up trig clock_share val=0.5 rise=3 targ dec_share val=0.5 rise=1 td=450n
 meas tran decide_down trig clock_share val=0.5 rise=2 targ dec_share val=0.5 fall=1
 meas tran held_high min dec_share from=200.5n to=300n
 meas tran held_low max dec_share from=400.5n to=500n

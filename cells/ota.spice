@@ -6,14 +6,14 @@ xstrap iref vbn sky130_fd_pr__res_generic_po w=0.33 l=0.33 ; one-square poly str
 
 * source gate bias
 xbp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=10 ad=5.22 as=5.22 pd=39.48 ps=39.48 ; 5 uA into the folding-source reference
-xpref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 ; 5 uA, same length as the folding sources
+xpref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 ; 5 uA, same length as the folding sources
 
 * pfet cascode bias
 xbc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=10 ad=5.22 as=5.22 pd=39.48 ps=39.48 ; 5 uA into the cascode reference
-xpcb vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=2 ad=0.522 as=0.522 pd=4.18 ps=4.18 nf=1 ; narrow lvt diode, leaves about 0.25 V across the folding sources
+xpcb vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; sets about 0.2 V across the folding sources at 1.62 V, so both sources and cascodes saturate at 1.25 V out
 
 * nfet cascode and tail bias
-xpnb vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 ; copy of the source reference, 5 uA
+xpnb vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 ; copy of the source reference, 5 uA
 xncb vbnc vbnc vbt vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 nf=1 ; wide so the sinks sit near 0.5 V, not at a full vgs
 xtref vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 ; tail reference at 5 uA, short so vbt starts fast
 
@@ -23,12 +23,12 @@ xina fold_a inp tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 
 xinb fold_b inn tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=1 ; matches xina
 
 * folding sources
-xsrca fold_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=139 l=2 ad=40.31 as=40.31 pd=278.6 ps=278.6 nf=1 ; about 41 uA, wide for a 0.13 V vdsat near the top of the swing
-xsrcb fold_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=139 l=2 ad=40.31 as=40.31 pd=278.6 ps=278.6 nf=1 ; matches xsrca
+xsrca fold_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=278 l=2 ad=80.62 as=80.62 pd=556.6 ps=556.6 nf=1 ; about 41 uA, wide for a 0.1 V vdsat near the top of the swing
+xsrcb fold_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=278 l=2 ad=80.62 as=80.62 pd=556.6 ps=556.6 nf=1 ; matches xsrca
 
 * pfet cascodes
-xcpa mir vbpc fold_a vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 nf=1 ; lvt for gate room at 1.62 V, 1.5 um trades gain against the fold pole
-xcpb out vbpc fold_b vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 nf=1 ; matches xcpa
+xcpa mir vbpc fold_a vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1.5 ad=20.88 as=20.88 pd=144.58 ps=144.58 nf=1 ; lvt for gate room at 1.62 V, wide for a low vdsat at the top of the swing
+xcpb out vbpc fold_b vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1.5 ad=20.88 as=20.88 pd=144.58 ps=144.58 nf=1 ; matches xcpa
 
 * nfet cascode mirror
 xcna mir vbnc sinka vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 ; about 12 uA, gm/Id near 16
