@@ -13,8 +13,10 @@ xbc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=10 ad=5.22 as=5.22 pd=3
 xpcb vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; sets about 0.2 V across the folding sources at 1.62 V, so both sources and cascodes saturate at 1.25 V out
 
 * nfet cascode and tail bias
-xpnb vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 ; copy of the source reference, 5 uA
-xncb vbnc vbnc vbt vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 nf=1 ; wide so the sinks sit near 0.5 V, not at a full vgs
+xpnb vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 ; 5 uA into the nfet cascode bias, in triode at ss_cold, which only moves vbnc
+xncb vbnc vbnc cascode_foot vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 nf=1 ; wide so the sinks sit near 0.5 V, not at a full vgs
+xnfoot cascode_foot cascode_foot vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 ; replica of the tail reference under the cascode bias
+xpnt vbt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 ; own 5 uA branch, so the tail reference never shares the high cascode stack
 xtref vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 ; tail reference at 5 uA, short so vbt starts fast
 
 * input pair and tail
