@@ -16,22 +16,52 @@ $(RTL_LIBRARY): $(RTL_SOURCES)
 		jalcar_ctrl_cosim.v $(abspath rtl/jalcar_ctrl.sv) </dev/null
 	cp $(RTL_BUILD)/vlnggen/jalcar_ctrl_cosim.so $@
 
+# python packages
+.PHONY: setup
+setup:
+	python3 -m pip install -q -r requirements.txt
+
 # measurement code
 .PHONY: unit
-unit:
+unit: setup
 	python3 -m pytest -q tests
 
 # whole channel at typical, calibration then two rows
 CHANNEL_RUN := build/signoff/jalcar.sim.channel/spec/channel/tt
 
 .PHONY: channel
-channel: rtl
+channel: setup rtl
 	signoff sim signoff/jalcar.toml channel --corner tt
 	PYTHONPATH=. python3 doc/plot_channel.py $(CHANNEL_RUN)/channel.dat doc/channel_tt.png
 
 # every check of the sign-off, then what is still open
 .PHONY: test
-test: rtl unit
+test: rtl unit review offset-corners
 	signoff run signoff/jalcar.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# block benches of the design review, which no locked row uses
+REVIEW_BENCHES := comparator reset_switch sample_switch reset_noise
+CORNERS := tt ss_cold ss_hot ff_cold
+
+.PHONY: review
+review:
+	@mkdir -p build/review
+	@for bench in $(REVIEW_BENCHES); do \
+		for corner in $(CORNERS); do \
+			log=build/review/$$bench-$$corner.log; \
+			signoff sim signoff/jalcar.toml $$bench --corner $$corner --out build/review/$$bench-$$corner > $$log 2>&1 \
+				|| { cat $$log; exit 1; }; \
+			head -1 $$log; \
+		done; \
+	done
+
+# offset rows under mismatch at the other corners, which signoff run samples at tt only
+.PHONY: offset-corners
+offset-corners: rtl
+	@for corner in ss_cold ss_hot ff_cold; do \
+		signoff sim signoff/jalcar.toml calibration --corner $$corner --samples 20 \
+			--out build/offset/$$corner > build/offset-$$corner.log 2>&1 || { cat build/offset-$$corner.log; exit 1; }; \
+		grep "^row offset" build/offset-$$corner.log; \
+	done

@@ -42,3 +42,19 @@ Logic outputs before the first event
 ------------------------------------
 
 XSPICE starts every d_cosim output at zero, and the Verilator shim reports nothing before its first input event, so the operating point showed rst, sample and the trim MSB low. The cosim wrapper sends those three bits inverted and the ngspice subcircuit inverts them back, so the operating point shows the reset state (rst and sample high, code 16). Two d_cosim instances of the same library in one deck crash ngspice, so every bench holds one.
+
+Gain at the top of the swing at ss_hot
+--------------------------------------
+
+The first OTA gave 2.58% of INL at ss_hot (linearity bench, signoff run) against 0.5%. At 1.62 V and 105 C its open-loop gain fell from 72 dB at 0.75 V to 41 dB at 1.25 V out, because the folding sources (0.27 V across them) and the lvt cascodes (0.10 V) share the 0.37 V above the output. The operating point at 1.25 V showed the cascode at an intrinsic gain of 8 and the upper impedance at 0.8 MOhm against 70 MOhm below. Three attempts were made, each measured with an open-loop gain sweep at ss_hot and ss_cold and the channel benches.
+
+1. A wider cascode-bias diode (1.8 um to 3, 5 and 8 um) moves voltage from the sources to the cascodes, but the gain at 1.25 V stayed between 41 and 44 dB, because whichever device lost voltage left saturation.
+2. Folding sources and cascodes twice as wide (278 um and 72 um) with a 4 um bias diode lower both saturation voltages. The gain at 1.25 V rose to 52 dB and INL fell to 0.63%, but the noise at ff_cold and 105 C rose from 1.00 to 1.11 mV, because the wider sources run at a higher gm/Id. This design is kept.
+3. (a) A 1.5 times larger tail and pair with 3 pF holds gave 0.70% INL and 1.015 mV of noise at 261 uW. (b) Sources and cascodes twice as long gave 0.53% INL but 37 degrees of reset phase margin at ff_cold, because the folding nodes carry far more capacitance. Neither is kept.
+
+The INL and noise rows stay open in signoff/pending with the figures of the kept design. The remaining routes are a temperature-tracking replica bias for the cascodes, which would give the sources only their saturation voltage, and a gain-boosted cascode.
+
+Tail current and the supply at ss_cold
+--------------------------------------
+
+The startup bench with the 100 us ramp gave 3.2 us (first OTA) and 2.5 us (wider OTA) at ss_cold against 2 us, so the tail current still moved by more than 1% after supply valid. The tail reference shared one pfet branch with the nfet cascode-bias stack, which sits at 1.42 V at ss_cold and left that pfet 0.2 V, in triode, so the tail followed the supply. The tail reference now has its own 5 uA pfet branch, and a replica diode sits under the cascode-bias stack. The tail settles before supply valid on the slow ramp at every corner, and 0.65 us after it on the fast ramp at tt.
