@@ -52,6 +52,10 @@ The first OTA gave 2.58% of INL at ss_hot (linearity bench, signoff run) against
 2. Folding sources and cascodes twice as wide (278 um and 72 um) with a 4 um bias diode lower both saturation voltages. The gain at 1.25 V rose to 52 dB and INL fell to 0.63%, but the noise at ff_cold and 105 C rose from 1.00 to 1.11 mV, because the wider sources run at a higher gm/Id. This design is kept.
 3. (a) A 1.5 times larger tail and pair with 3 pF holds gave 0.70% INL and 1.015 mV of noise at 261 uW. (b) Sources and cascodes twice as long gave 0.53% INL but 37 degrees of reset phase margin at ff_cold, because the folding nodes carry far more capacitance. Neither is kept.
 
+4. For the noise row alone, a 1.75 times larger tail and pair with 3.3 pF holds gave 1.049 mV at ff_cold and 105 C (0.75% INL, 1.82 us at ss_hot, 284 uW). Not kept.
+
+A per-device split of the kept design's noise at ff_cold and 105 C (ngspice noise1 densities, integrated from 1 kHz to 1 GHz, a .noise estimate) gives the input pair 32%, the folding sources 23%, the OTA's mirror sinks 19% (13% of it flicker, from their 3 um length), the trim DAC's sinks 11% and the tail reference 6% of the noise power. The load capacitance alone therefore cannot close the row. Longer mirror sinks and DAC sinks at a lower gm/Id are the next steps, both against the reset phase margin.
+
 The INL and noise rows stay open in signoff/pending with the figures of the kept design. The remaining routes are a temperature-tracking replica bias for the cascodes, which would give the sources only their saturation voltage, and a gain-boosted cascode.
 
 Tail current and the supply at ss_cold
