@@ -35,7 +35,14 @@ xdut vdd 0 iref vref bitline bitline out bus trim4 trim3 trim2 trim1 trim0 rst s
 
 .control
 op
-noise v(bus) vvref dec 20 1k 1g
+noise v(bus) vvref dec 20 1k 1g 1
+
+* device densities for the noise of each group
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat all
+
 setplot noise2
 * onoise_total is already the rms value
 let noise_mv = onoise_total * 1000

@@ -34,7 +34,7 @@ First review
      - The noise budget took gamma of 2/3, so noise at 105 C on low MIM reaches 1.4 to 1.9 mV.
      - misses the noise row
      - 2 pF hold capacitor, 0.5 um and longer mirror and DAC sinks, noise budgeted at ff and 105 C.
-     - noise row at every corner: 0.64 to 1.11 mV, over 1 mV at ff_cold and listed in signoff/pending. The per-device breakdown is not printed yet.
+     - noise row at every corner: 0.64 to 1.11 mV, over 1 mV at ff_cold and listed in signoff/pending. The bench prints the noise of each device group (noise_input_pair_mv and the like): at ff_cold the input pair gives 0.62 mV, the folding sources 0.52 mV, the mirror sinks 0.48 mV and the trim DAC 0.39 mV.
    * - 5
      - A regular-threshold reset gate is nearly off at ss_cold, and a wide one injects beyond the trim range.
      - misses stability_reset or the offset row

@@ -9,7 +9,7 @@ class RecordError(ValueError):
     pass
 
 
-def read_record(path, names):
+def read_record(path, names, scale="time"):
     if not os.path.isfile(path):
         raise RecordError(f"{path}: no such record")
     with open(path) as handle:
@@ -31,14 +31,21 @@ def read_record(path, names):
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path}: a sample is not a number")
     columns = {}
-    for name in ["time", *names]:
+    for name in [scale, *names]:
         matches = [index for index, label in enumerate(header) if label.lower() == name.lower()]
         if not matches:
             raise RecordError(f"{path}: no column {name}")
         columns[name] = data[:, matches[0]]
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise RecordError(f"{path}: time does not increase")
+    if np.any(np.diff(columns[scale]) <= 0):
+        raise RecordError(f"{path}: {scale} does not increase")
     return columns
+
+
+def read_header(path):
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: no such record")
+    with open(path) as handle:
+        return handle.readline().split()
 
 
 def crossings(time, signal, level, direction):

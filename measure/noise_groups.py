@@ -1,0 +1,76 @@
+"""Output noise of each device group, from the noise bench's ngspice noise1 densities."""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+from measure.waveform import RecordError, print_figures, read_header, read_record
+
+MOSFET = re.compile(r"^onoise\.m\.(?P<path>.+)\.msky130_fd_pr__\w+$")
+RESISTOR = re.compile(r"^onoise_r(?P<path>.*?)(?<!_1overf)(?<!_thermal)$")
+
+# first matching prefix of the instance path below the channel
+GROUPS = [
+    ("input_pair", ("xota.xin",)),
+    ("folding_sources", ("xota.xsrc",)),
+    ("cascodes", ("xota.xcp", "xota.xcn")),
+    ("mirror_sinks", ("xota.xsk",)),
+    ("ota_bias", ("xota.",)),
+    ("trim_dac", ("xtrim.",)),
+    ("reset_switch", ("xfeedback.",)),
+    ("hold_switches", ("xhold.", "xref_hold.", "xkeeper.")),
+    ("bus_buffer", ("xbus.",)),
+    ("comparator", ("xcomparator.",)),
+    ("logic_drivers", ("xbuf_", "xkeeper_")),
+]
+
+
+def group_of(path):
+    inner = path.split(".", 1)[1] if path.startswith("xdut.") else None
+    if inner is None:
+        return "bench"
+    for group, prefixes in GROUPS:
+        if inner.startswith(prefixes):
+            return group
+    return "other"
+
+
+def device_columns(header):
+    devices = {}
+    for name in header:
+        match = MOSFET.match(name)
+        if match:
+            devices[name] = match.group("path")
+            continue
+        match = RESISTOR.match(name)
+        if match:
+            devices[name] = match.group("path").lstrip(".")
+    if not devices:
+        raise RecordError("no device noise densities in the record")
+    return devices
+
+
+def group_noise(frequency, densities, devices):
+    """Rms output noise of each group: the square root of its densities squared, integrated over frequency."""
+    power = {}
+    for column, path in devices.items():
+        group = group_of(path)
+        power[group] = power.get(group, 0.0) + float(np.trapezoid(densities[column] ** 2, frequency))
+    return {group: np.sqrt(value) for group, value in power.items()}
+
+
+def main():
+    record = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_density.dat")
+    devices = device_columns(read_header(record))
+    columns = read_record(record, list(devices), scale="frequency")
+    noise = group_noise(columns["frequency"], columns, devices)
+    print_figures(**{f"noise_{group}_mv": value * 1e3 for group, value in sorted(noise.items())})
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RecordError as error:
+        sys.exit(f"noise groups: {error}")

@@ -26,7 +26,7 @@ The second sample_hold on the amplifier output (the keeper) connects 2 pF whenev
 | cells/channel.spice | the channel, its kit sky130_fd_sc_hd drivers, and channel_core with the amplifier's gate and output as pins for the loop-gain and noise benches |
 | rtl/jalcar_ctrl.sv, rtl/jalcar_ctrl_cosim.sv, rtl/jalcar_ctrl.spice | calibration sequencer and SAR, its one-vector wrapper for Verilator, and the d_cosim subcircuit with its bridges |
 | benches/ | one ngspice deck for each bench, and the bench pixel and column loads |
-| measure/ | row transfer time and INL measurement of the transfer and linearity records |
+| measure/ | row transfer time, INL and noise of each device group, from the records of the transfer, linearity and noise benches |
 | doc/ | design review, design failures, the channel waveform and its plot script |
 
 ## Results
