@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure.waveform import RecordError, print_figures, read_header, read_record
+from measure.waveform import RecordError, print_figures, read_table, select_columns
 
 MOSFET = re.compile(r"^onoise\.m\.(?P<path>.+)\.msky130_fd_pr__\w+$")
 RESISTOR = re.compile(r"^onoise_r(?P<path>.*?)(?<!_1overf)(?<!_thermal)$")
@@ -61,11 +61,15 @@ def group_noise(frequency, densities, devices):
     return {group: np.sqrt(value) for group, value in power.items()}
 
 
+def measure_record(path):
+    header, data = read_table(path)
+    devices = device_columns(header)
+    columns = select_columns(path, header, data, list(devices), scale="frequency")
+    return group_noise(columns["frequency"], columns, devices)
+
+
 def main():
-    record = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_density.dat")
-    devices = device_columns(read_header(record))
-    columns = read_record(record, list(devices), scale="frequency")
-    noise = group_noise(columns["frequency"], columns, devices)
+    noise = measure_record(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_density.dat"))
     print_figures(**{f"noise_{group}_mv": value * 1e3 for group, value in sorted(noise.items())})
 
 

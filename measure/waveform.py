@@ -9,7 +9,8 @@ class RecordError(ValueError):
     pass
 
 
-def read_record(path, names, scale="time"):
+def read_table(path):
+    """Header and samples of a record, every sample a finite number."""
     if not os.path.isfile(path):
         raise RecordError(f"{path}: no such record")
     with open(path) as handle:
@@ -30,6 +31,10 @@ def read_record(path, names, scale="time"):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path}: a sample is not a number")
+    return header, data
+
+
+def select_columns(path, header, data, names, scale="time"):
     columns = {}
     for name in [scale, *names]:
         matches = [index for index, label in enumerate(header) if label.lower() == name.lower()]
@@ -41,11 +46,9 @@ def read_record(path, names, scale="time"):
     return columns
 
 
-def read_header(path):
-    if not os.path.isfile(path):
-        raise RecordError(f"{path}: no such record")
-    with open(path) as handle:
-        return handle.readline().split()
+def read_record(path, names, scale="time"):
+    header, data = read_table(path)
+    return select_columns(path, header, data, names, scale)
 
 
 def crossings(time, signal, level, direction):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.noise_groups import device_columns, group_noise, group_of
-from measure.waveform import RecordError, read_header, read_record
+from measure.noise_groups import device_columns, group_of, measure_record
+from measure.waveform import RecordError, read_table
 
 PAIR = "onoise.m.xdut.xota.xina.msky130_fd_pr__nfet_01v8_lvt"
 SOURCE = "onoise.m.xdut.xota.xsrcb.msky130_fd_pr__pfet_01v8"
@@ -21,41 +21,35 @@ def record(tmp_path, pair=1e-8, source=2e-8, resistor=0.0):
     return str(path)
 
 
-def measure(path):
-    devices = device_columns(read_header(path))
-    columns = read_record(path, list(devices), scale="frequency")
-    return group_noise(columns["frequency"], columns, devices)
-
-
 def test_flat_densities_integrate_over_the_band(tmp_path):
-    noise = measure(record(tmp_path))
+    noise = measure_record(record(tmp_path))
     assert noise["input_pair"] == pytest.approx(1e-8 * np.sqrt(BAND), rel=1e-6)
     assert noise["folding_sources"] == pytest.approx(2e-8 * np.sqrt(BAND), rel=1e-6)
 
 
 def test_swapped_densities_swap_the_groups(tmp_path):
-    first = measure(record(tmp_path, pair=1e-8, source=3e-8))
-    second = measure(record(tmp_path, pair=3e-8, source=1e-8))
+    first = measure_record(record(tmp_path, pair=1e-8, source=3e-8))
+    second = measure_record(record(tmp_path, pair=3e-8, source=1e-8))
     assert first["input_pair"] == pytest.approx(second["folding_sources"])
     assert first["folding_sources"] == pytest.approx(second["input_pair"])
     assert first["input_pair"] < first["folding_sources"]
 
 
 def test_twice_the_density_is_twice_the_noise(tmp_path):
-    once = measure(record(tmp_path, pair=1e-8))
-    twice = measure(record(tmp_path, pair=2e-8))
+    once = measure_record(record(tmp_path, pair=1e-8))
+    twice = measure_record(record(tmp_path, pair=2e-8))
     assert twice["input_pair"] / once["input_pair"] == pytest.approx(2.0)
 
 
 def test_parts_of_a_device_are_not_counted_again(tmp_path):
-    devices = device_columns(read_header(record(tmp_path)))
+    devices = device_columns(read_table(record(tmp_path))[0])
     assert PAIR_FLICKER not in devices
     assert BENCH_RESISTOR_THERMAL not in devices
     assert set(devices) == {PAIR, SOURCE, BENCH_RESISTOR}
 
 
 def test_bench_resistors_are_their_own_group(tmp_path):
-    noise = measure(record(tmp_path, resistor=1e-8))
+    noise = measure_record(record(tmp_path, resistor=1e-8))
     assert noise["bench"] == pytest.approx(1e-8 * np.sqrt(BAND), rel=1e-6)
 
 
@@ -80,15 +74,15 @@ def test_record_without_devices_fails(tmp_path):
     path = tmp_path / "noise_density.dat"
     path.write_text("frequency inoise_spectrum\n1e3 0\n1e4 0\n")
     with pytest.raises(RecordError):
-        device_columns(read_header(str(path)))
+        measure_record(str(path))
 
 
 def test_missing_or_garbled_record_fails(tmp_path):
     with pytest.raises(RecordError):
-        read_header(str(tmp_path / "absent.dat"))
+        measure_record(str(tmp_path / "absent.dat"))
     path = record(tmp_path)
     text = open(path).read().splitlines()
     text[5] = text[5].replace("e-08", "e-0x", 1)
     open(path, "w").write("\n".join(text) + "\n")
     with pytest.raises(RecordError):
-        measure(path)
+        measure_record(path)
