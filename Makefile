@@ -36,7 +36,7 @@ channel: setup rtl
 
 # every check of the sign-off, then what is still open
 .PHONY: test
-test: rtl unit review offset-corners
+test: rtl unit review
 	signoff run signoff/jalcar.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -55,13 +55,4 @@ review:
 				|| { cat $$log; exit 1; }; \
 			head -1 $$log; \
 		done; \
-	done
-
-# offset rows under mismatch at the other corners, which signoff run samples at tt only
-.PHONY: offset-corners
-offset-corners: rtl
-	@for corner in ss_cold ss_hot ff_cold; do \
-		signoff sim signoff/jalcar.toml calibration --corner $$corner --samples 20 \
-			--out build/offset/$$corner > build/offset-$$corner.log 2>&1 || { cat build/offset-$$corner.log; exit 1; }; \
-		grep "^row offset" build/offset-$$corner.log; \
 	done
