@@ -7,14 +7,16 @@ rtl: $(RTL_LIBRARY)
 
 # vlnggen names its output after the first argument ending in .v, so the
 # wrapper is linked in under that extension. It also refuses to run beside
-# a stale inputs.h, so the scratch folder is made afresh.
+# a stale inputs.h, so the scratch folder is made afresh. The library is
+# renamed into place, because a running ngspice may have the old one mapped.
 $(RTL_LIBRARY): $(RTL_SOURCES)
 	rm -rf $(RTL_BUILD)/vlnggen
 	mkdir -p $(RTL_BUILD)/vlnggen
 	ln -s $(abspath rtl/jalcar_ctrl_cosim.sv) $(RTL_BUILD)/vlnggen/jalcar_ctrl_cosim.v
 	cd $(RTL_BUILD)/vlnggen && ngspice vlnggen -- -Wall --top-module jalcar_ctrl_cosim \
 		jalcar_ctrl_cosim.v $(abspath rtl/jalcar_ctrl.sv) </dev/null
-	cp $(RTL_BUILD)/vlnggen/jalcar_ctrl_cosim.so $@
+	cp $(RTL_BUILD)/vlnggen/jalcar_ctrl_cosim.so $@.new
+	mv $@.new $@
 
 # python packages
 .PHONY: setup
@@ -56,3 +58,25 @@ review:
 			head -1 $$log; \
 		done; \
 	done
+
+# crossings of the specification's ranges, run once outside CI and recorded in doc/crossings.rst
+CROSSING_CORNERS := ff_hot_low ss_hot_low ff_cold_high
+CROSSING_BENCHES := stability noise startup transfer comparator reset_switch sample_switch
+
+.PHONY: crossings
+crossings: rtl layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			log=build/crossings/$$bench-$$corner.log; \
+			signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+				--out build/crossings/$$bench-$$corner > $$log 2>&1 || { cat $$log; exit 1; }; \
+			grep -v "^row\|^Not a sign-off" $$log; \
+		done; \
+		log=build/crossings/core-$$corner.log; \
+		signoff sim crossings/core_crossings.toml core_trim_dac --corner $$corner --samples 0 \
+			--out build/crossings/core-$$corner > $$log 2>&1 || { cat $$log; exit 1; }; \
+		grep -v "^row\|^Not a sign-off" $$log; \
+	done
+	signoff sim crossings/crossings.toml full_well --corner ss_hot_low --samples 0 \
+		--out build/crossings/full_well-ss_hot_low | grep -v "^Not a sign-off"

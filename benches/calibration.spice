@@ -16,12 +16,14 @@ rrefsrc vdd iref 20meg
 vvref vref_source 0 0.75
 rvref vref_source vref 1k
 
-* rows after calibration: word line low from 10 us, a dark row from 14.5 us
-vrow_rst row_rst_source 0 pwl(0 {vdd} 11.1u {vdd} 11.102u 0 14.5u 0 14.502u {vdd} 15.6u {vdd} 15.602u 0)
+* rows after calibration
+* release with the word line low at 7.1 us and hold 2.9 us later, as a row does,
+* then a dark row: pixel reset from 10.5 us, release at 11.6 us, read from 11.9 us
+vrow_rst row_rst_source 0 pwl(0 {vdd} 7.1u {vdd} 7.102u 0 10.5u 0 10.502u {vdd} 11.6u {vdd} 11.602u 0)
 rrow_rst row_rst_source row_rst 100
-vrow_sample row_sample_source 0 pwl(0 {vdd} 14u {vdd} 14.002u 0 14.5u 0 14.502u {vdd} 18.5u {vdd} 18.502u 0)
+vrow_sample row_sample_source 0 pwl(0 {vdd} 10u {vdd} 10.002u 0 10.5u 0 10.502u {vdd} 14.5u {vdd} 14.502u 0)
 rrow_sample row_sample_source row_sample 100
-vword word_source 0 pwl(0 0 14.5u 0 14.505u {vdd} 15u {vdd} 15.005u 0 15.9u 0 15.905u {vdd})
+vword word_source 0 pwl(0 0 10.5u 0 10.505u {vdd} 11u {vdd} 11.005u 0 11.9u 0 11.905u {vdd})
 rword word_source word 100
 
 * channel, logic and column
@@ -34,8 +36,8 @@ xcontrol clk pwr_ok dec row_rst row_sample trim4 trim3 trim2 trim1 trim0 rst sam
 .option klu
 
 .control
-save v(vdd) v(vref) v(xdut.xcore.hold) v(xdut.xcore.ref_hold) v(xdut.xcore.sample_buffered) v(xdut.xcore.cmp_clk_buffered) v(cal_done) v(cal_error) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 1n 19u 0 1n
+save v(vdd) v(vref) v(bus) v(xdut.xcore.hold) v(xdut.xcore.ref_hold) v(xdut.xcore.sample_buffered) v(xdut.xcore.cmp_clk_buffered) v(xdut.xcore.rst_buffered) v(cal_done) v(cal_error) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+tran 1n 15u 0 1n
 
 * calibration time from supply valid
 let supply_share = v(vdd) / vecmax(v(vdd))
@@ -44,16 +46,25 @@ meas tran supply_valid when supply_share=0.95 rise=1
 meas tran calibrated when done_share=0.5 rise=1
 let cal_time_us = (calibrated - supply_valid) * 1e6
 
-* untrimmed level: held at the first trial, code 16, before its comparator clock
+* comparator clocks, and those that found the reset switch open
+let compare_share = v(xdut.xcore.cmp_clk_buffered) / vecmax(v(vdd))
+let rst_share = v(xdut.xcore.rst_buffered) / vecmax(v(vdd))
+let compare_high = compare_share gt 0.5
+let released = compare_high * (rst_share lt 0.5)
+let points = length(compare_high)
+let compare_rises = compare_high[1,points-1] - compare_high[0,points-2]
+let released_rises = released[1,points-1] - released[0,points-2]
+let comparator_clocks = mean(compare_rises gt 0.5) * (points - 1)
+let released_decisions = mean(released_rises gt 0.5) * (points - 1)
+
+* level in reset at code 16, held for the first trial before its comparator clock
 let sample_share = v(xdut.xcore.sample_buffered) / vecmax(v(vdd))
 meas tran first_hold when sample_share=0.5 fall=1
 let untrimmed_at = first_hold + 50n
 meas tran untrimmed_level find v(xdut.xcore.hold) at=$&untrimmed_at
 meas tran untrimmed_reference find v(vref) at=$&untrimmed_at
-let offset_untrimmed_mv = (untrimmed_level - untrimmed_reference) * 1000
 
 * comparator kickback across the first comparator clock
-let compare_share = v(xdut.xcore.cmp_clk_buffered) / vecmax(v(vdd))
 meas tran first_compare when compare_share=0.5 rise=1
 let before_compare = first_compare - 5n
 let during_compare = first_compare + 50n
@@ -62,12 +73,20 @@ meas tran difference_before find hold_difference at=$&before_compare
 meas tran difference_during find hold_difference at=$&during_compare
 let kickback_mv = (difference_during - difference_before) * 1000
 
-* trimmed offset: reset and release with the word line low, then a dark row
-meas tran trimmed_level avg v(xdut.xcore.hold) from=14.2u to=14.45u
-meas tran reference_level avg v(vref) from=14.2u to=14.45u
-meas tran dark_level avg v(xdut.xcore.hold) from=18.7u to=18.95u
+* trimmed offset: the level after release with the word line low, then a dark row
+meas tran reset_level avg v(xdut.xcore.hold) from=6.85u to=7.05u
+meas tran trimmed_level avg v(xdut.xcore.hold) from=10.2u to=10.45u
+meas tran trimmed_bus avg v(bus) from=10.2u to=10.45u
+meas tran reference_level avg v(vref) from=10.2u to=10.45u
+meas tran dark_level avg v(xdut.xcore.hold) from=14.7u to=14.95u
 let offset_mv = (trimmed_level - reference_level) * 1000
+let release_step_mv = (trimmed_level - reset_level) * 1000
+let follower_shift_mv = (trimmed_level - trimmed_bus) * 1000
 let dark_step_mv = (dark_level - trimmed_level) * 1000
+
+* untrimmed offset: the level in reset at code 16 plus what the release adds,
+* which is what the column reads without calibration
+let offset_untrimmed_mv = (untrimmed_level - untrimmed_reference) * 1000 + release_step_mv
 
 * final code
 let last = length(v(vdd)) - 1
@@ -76,8 +95,12 @@ let trim_code = floor(code_bits / v(vdd)[last] + 0.5)
 let cal_error = floor(v(cal_error)[last] / v(vdd)[last] + 0.5)
 
 echo "cal_time_us = $&cal_time_us"
+echo "comparator_clocks = $&comparator_clocks"
+echo "released_decisions = $&released_decisions"
 echo "offset_mv = $&offset_mv"
 echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
+echo "release_step_mv = $&release_step_mv"
+echo "follower_shift_mv = $&follower_shift_mv"
 echo "dark_step_mv = $&dark_step_mv"
 echo "kickback_mv = $&kickback_mv"
 echo "trim_code = $&trim_code"

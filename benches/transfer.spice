@@ -53,7 +53,7 @@ tran 1n 5.6u 0 1n
 
 set wr_singlescale
 set wr_vecnames
-wrdata transfer.dat v(xdut.xcore.hold) v(word) v(sample)
+wrdata transfer.dat v(bus) v(xdut.xcore.hold) v(word) v(sample)
 meas tran tail_drain_v find v(xdut.xcore.xota.tail) at=1.95u
 meas tran sink_drain_v find v(bus) at=1.95u
 .endc

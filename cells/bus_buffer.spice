@@ -2,13 +2,14 @@
 
 * follower
 * body tied to its source in its own deep n-well, so the gain has no body effect
-* 40/0.5 runs it in weak inversion at 20 uA, so the dark level keeps the sink saturated
-xfollow vdd in out out sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 80/1 in four fingers: 80 um2 for about 0.6 mV of threshold mismatch outside the calibration loop,
+* same W/L as before, so it stays in weak inversion at 20 uA and the dark level keeps the sink saturated
+xfollow vdd in out out sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 
 * isolated p-well to deep n-well
-* junction of about 20 x 25 um at 1.3 V reverse, linear, because the kit's pw2dn diode
+* junction of about 24 x 28 um at 1.3 V reverse, linear, because the kit's pw2dn diode
 * model shifts the bus level by 12 mV and makes the transient reject most of its steps
-cj_dnw out vdd 180f
+cj_dnw out vdd 240f
 
 * current sink
 * 40 fingers of the vbn mirror for 20 uA, long for low flicker noise

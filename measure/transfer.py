@@ -1,4 +1,4 @@
-"""Row transfer time: word line at 50% to the last exit of the hold node from final +/- swing/512."""
+"""Row transfer time: word line at 50% to the last exit of the bus from final +/- swing/512, and the drift of the held level before the hold."""
 
 import os
 import sys
@@ -10,25 +10,30 @@ from measure.waveform import RecordError, crossings, midpoint, print_figures, re
 SETTLED_BAND = 1 / 512
 FINAL_BEFORE_HOLD = 10e-9
 SMALLEST_SWING = 1e-3
+DRIFT_SPAN = 1e-6
 
 
-def row_time(time, hold, word, sample):
+def hold_instant(time, sample):
     sample_falls = crossings(time, sample, midpoint(sample), -1)
     if len(sample_falls) == 0:
         raise RecordError("sample never falls")
-    hold_instant = sample_falls[0]
+    return sample_falls[0]
+
+
+def row_time(time, output, word, sample):
+    held_at = hold_instant(time, sample)
 
     word_rises = crossings(time, word, midpoint(word), +1)
-    word_rises = word_rises[word_rises < hold_instant]
+    word_rises = word_rises[word_rises < held_at]
     if len(word_rises) == 0:
         raise RecordError("word line never rises before the hold")
     word_instant = word_rises[-1]
 
-    final_instant = hold_instant - FINAL_BEFORE_HOLD
+    final_instant = held_at - FINAL_BEFORE_HOLD
     if final_instant <= word_instant:
         raise RecordError("hold comes before the row has started")
-    initial = value_at(time, hold, word_instant)
-    final = value_at(time, hold, final_instant)
+    initial = value_at(time, output, word_instant)
+    final = value_at(time, output, final_instant)
     swing = final - initial
     if abs(swing) < SMALLEST_SWING:
         raise RecordError(f"swing of {swing:.3g} V is no row")
@@ -36,10 +41,10 @@ def row_time(time, hold, word, sample):
 
     window = (time >= word_instant) & (time <= final_instant)
     window_time = time[window]
-    error = np.abs(hold[window] - final) - band
+    error = np.abs(output[window] - final) - band
     outside = np.flatnonzero(error > 0)
     if len(outside) == 0:
-        raise RecordError("hold never leaves the settled band")
+        raise RecordError("the output never leaves the settled band")
     last = outside[-1]
     if last + 1 < len(window_time):
         fraction = error[last] / (error[last] - error[last + 1])
@@ -49,11 +54,33 @@ def row_time(time, hold, word, sample):
     return exit_instant - word_instant, swing
 
 
+def drift(time, held, sample, span=DRIFT_SPAN):
+    """Least-squares slope of the held level over the span that ends just before the hold, in V/s."""
+    end = hold_instant(time, sample) - FINAL_BEFORE_HOLD
+    start = end - span
+    if start < time[0]:
+        raise RecordError(f"the drift window starts at {start:.4g} s, before the record")
+    window = (time >= start) & (time <= end)
+    if np.count_nonzero(window) < 10:
+        raise RecordError("fewer than ten samples in the drift window")
+    slope, _ = np.polyfit(time[window], held[window], 1)
+    return slope
+
+
 def main():
     record = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "transfer.dat")
-    columns = read_record(record, ["v(xdut.xcore.hold)", "v(word)", "v(sample)"])
-    settle, swing = row_time(columns["time"], columns["v(xdut.xcore.hold)"], columns["v(word)"], columns["v(sample)"])
-    print_figures(row_time_us=settle * 1e6, swing_v=swing)
+    columns = read_record(record, ["v(bus)", "v(xdut.xcore.hold)", "v(word)", "v(sample)"])
+    time, word, sample = columns["time"], columns["v(word)"], columns["v(sample)"]
+    bus, hold = columns["v(bus)"], columns["v(xdut.xcore.hold)"]
+    settle, bus_swing = row_time(time, bus, word, sample)
+    hold_settle, swing = row_time(time, hold, word, sample)
+    print_figures(
+        row_time_us=settle * 1e6,
+        swing_v=swing,
+        bus_swing_v=bus_swing,
+        hold_row_time_us=hold_settle * 1e6,
+        drift_mv_per_us=drift(time, hold, sample) * 1e3 / 1e6,
+    )
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ module jalcar_ctrl (
 );
 
   localparam int WAIT_CLOCKS  = 10;
-  localparam int TRIAL_CLOCKS = 6;
+  localparam int TRIAL_CLOCKS = 3;
   localparam logic [3:0] WAIT_LAST    = 4'(WAIT_CLOCKS - 1);
   localparam logic [3:0] COMPARE_STEP = 4'(TRIAL_CLOCKS - 1);
   localparam logic [4:0] TRIM_START   = 5'b10000;
@@ -31,7 +31,6 @@ module jalcar_ctrl (
   logic [3:0] count, count_next;
   logic [4:0] trial_bit, trial_bit_next;
   logic [4:0] trim_next;
-  logic       rst_cal;
   logic       compare;
   logic       compare_late;
 
@@ -83,7 +82,6 @@ module jalcar_ctrl (
       count     <= 4'd0;
       trial_bit <= TRIM_START;
       trim      <= TRIM_START;
-      rst_cal   <= 1'b1;
       compare   <= 1'b0;
       cal_done  <= 1'b0;
       cal_error <= 1'b0;
@@ -92,7 +90,6 @@ module jalcar_ctrl (
       count     <= count_next;
       trial_bit <= trial_bit_next;
       trim      <= trim_next;
-      rst_cal   <= !(state_next == TRIAL && count_next != 4'd0);
       compare   <= state_next == TRIAL && count_next == COMPARE_STEP;
       cal_done  <= state_next == DONE;
       cal_error <= state_next == DONE && (trim_next == 5'd0 || trim_next == 5'd31);
@@ -111,9 +108,11 @@ module jalcar_ctrl (
   assign cmp_clk = compare & compare_late;
 
   // row controls
-  // Written as AND-OR so that handing over to the user controls at cal_done
-  // cannot glitch rst or sample while the user holds them high.
-  assign rst    = rst_cal & (!cal_done | row_rst);
+  // The switch stays closed through the whole search, so the trim word only
+  // changes in reset and no decision sees the noise that a release freezes.
+  // Written as OR terms so that handing over to the row controls at cal_done
+  // cannot glitch rst or sample while the row holds them high.
+  assign rst    = !cal_done | row_rst;
   assign sample = !compare & (!cal_done | row_sample);
 
 endmodule

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.linearity import held_levels, inl_percent
-from measure.transfer import row_time
+from measure.transfer import drift, row_time
 from measure.waveform import RecordError, read_record
 
 STEP = 1e-9
@@ -63,6 +63,38 @@ def test_flat_hold_is_no_row():
     time, hold, word, sample = row(swing=0.0)
     with pytest.raises(RecordError):
         row_time(time, hold, word, sample)
+
+
+def drifting_row(slope, tau=100e-9):
+    time, hold, word, sample = row(tau=tau)
+    return time, hold + slope * time, sample
+
+
+def test_drift_is_the_slope_before_the_hold():
+    time, hold, sample = drifting_row(0.5e-3 / 1e-6)
+    assert drift(time, hold, sample) == pytest.approx(500.0, rel=0.01)
+
+
+def test_drift_doubles_and_keeps_its_sign():
+    time, hold, sample = drifting_row(0.5e-3 / 1e-6)
+    _, faster, _ = drifting_row(1.0e-3 / 1e-6)
+    _, falling, _ = drifting_row(-0.5e-3 / 1e-6)
+    assert drift(time, faster, sample) / drift(time, hold, sample) == pytest.approx(2.0, rel=0.01)
+    assert drift(time, falling, sample) == pytest.approx(-500.0, rel=0.01)
+
+
+def test_drift_ignores_the_level_after_the_hold():
+    time, hold, sample = drifting_row(0.0)
+    hold = np.where(time > HOLD_AT, hold + 0.1 * (time - HOLD_AT) / 1e-6, hold)
+    assert drift(time, hold, sample) == pytest.approx(0.0, abs=1.0)
+
+
+def test_drift_window_before_the_record_fails():
+    time, hold, sample = drifting_row(0.0)
+    with pytest.raises(RecordError):
+        drift(time, hold, sample, span=5e-6)
+    with pytest.raises(RecordError):
+        drift(time, hold, 1.8 - sample)
 
 
 def line(rows=9, slope=0.0625, intercept=0.1):
