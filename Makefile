@@ -18,6 +18,16 @@ $(RTL_LIBRARY): $(RTL_SOURCES)
 	cp $(RTL_BUILD)/vlnggen/jalcar_ctrl_cosim.so $@.new
 	mv $@.new $@
 
+# drawn core leaves, built here and never committed
+.PHONY: layout
+layout:
+	python3 layout/draw_core.py build/gds
+
+# pictures of the drawn leaves
+.PHONY: layout-png
+layout-png: layout
+	python3 layout/plot_core.py build/gds doc
+
 # python packages
 .PHONY: setup
 setup:
