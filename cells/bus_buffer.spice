@@ -1,10 +1,15 @@
-.subckt bus_buffer vdd vss vbn in out
+.subckt bus_buffer vdd vss vbn in out balance
 
 * follower
 * body tied to its source in its own deep n-well, so the gain has no body effect
 * 80/1 in four fingers: 80 um2 for about 0.6 mV of threshold mismatch outside the calibration loop,
 * same W/L as before, so it stays in weak inversion at 20 uA and the dark level keeps the sink saturated
 xfollow vdd in out out sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+
+* comparator balance
+* the same gate on ref_hold, with drain, source and body on the bus, so the comparator's
+* kickback sees equal capacitance on both inputs (3 mV of offset at ss_cold without it)
+xbalance out balance out out sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 
 * isolated p-well to deep n-well
 * junction of about 24 x 28 um at 1.3 V reverse, linear, because the kit's pw2dn diode

@@ -45,7 +45,7 @@ xkeeper vdd vss keep out kept sample_hold
 xcomparator vdd vss cmp_clk_buffered hold ref_hold dec_latched comparator
 
 * column bus driver
-xbus vdd vss vbn hold bus bus_buffer
+xbus vdd vss vbn hold bus ref_hold bus_buffer
 
 * top-level wiring
 cw_sample sample_buffered vss 10f
