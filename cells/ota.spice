@@ -6,37 +6,56 @@ xstrap iref vbn sky130_fd_pr__res_generic_po w=0.33 l=0.33 ; one-square poly str
 
 * source gate bias
 xbp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=10 ad=5.22 as=5.22 pd=39.48 ps=39.48 ; 5 uA into the folding-source reference
-xpref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 ; 5 uA, same length as the folding sources
+xpref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1.75 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 ; 5 uA, same length and finger width as the folding sources
 
 * pfet cascode bias
 xbc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=10 ad=5.22 as=5.22 pd=39.48 ps=39.48 ; 5 uA into the cascode reference
-xpcb vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; sets about 0.2 V across the folding sources at 1.62 V, so both sources and cascodes saturate at 1.25 V out
+xpcb vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; puts the folding nodes 0.18 to 0.25 V below vdd, which shares the room above 1.25 V out best at ss_hot
 
 * nfet cascode and tail bias
-xpnb vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 ; 5 uA into the nfet cascode bias, in triode at ss_cold, which only moves vbnc
-xncb vbnc vbnc cascode_foot vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 nf=1 ; wide so the sinks sit near 0.5 V, not at a full vgs
-xnfoot cascode_foot cascode_foot vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 ; replica of the tail reference under the cascode bias
-xpnt vbt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 ; own 5 uA branch, so the tail reference never shares the high cascode stack
-xtref vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 ; tail reference at 5 uA, short so vbt starts fast
+xpnb vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1.75 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 ; 5 uA into the nfet cascode bias, in triode at ss_cold, which only moves vbnc
+xncb vbnc vbnc cascode_foot vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; wide so the sinks sit near 0.5 V, not at a full vgs
+xnfoot cascode_foot cascode_foot vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; replica of the tail reference under the cascode bias
+xpnt vbt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1.75 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 ; own 5 uA branch, so the tail reference never shares the high cascode stack
+xtref vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; tail reference at 5 uA, short so vbt starts fast
 
 * input pair and tail
-xtail tail vbt vss vss sky130_fd_pr__nfet_01v8 w=88 l=2 ad=25.52 as=25.52 pd=176.6 ps=176.6 nf=1 ; 8.8 x reference, 42 uA, vdsat under 0.1 V
-xina fold_a inp tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=1 ; gm/Id near 20 at 21 uA, 1 um for offset
-xinb fold_b inn tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=1 ; matches xina
+xtail tail vbt vss vss sky130_fd_pr__nfet_01v8 w=88 l=2 nf=4 ad=19.14 as=19.14 pd=133.74 ps=133.74 ; 8.8 x reference, 43 uA, 0.08 V or more above saturation
+xina drain_a inp tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=10.44 as=10.44 pd=73.74 ps=73.74 ; gm/Id near 22, 0.16 V across the tail at ss_cold, small gate because the trim nulls the offset
+xinb drain_b inn tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=10.44 as=10.44 pd=73.74 ps=73.74 ; matches xina
+
+* input cascodes
+* the pair's own output resistance would otherwise load the folding nodes, and vbnc puts its drains at 0.6 to 0.9 V
+xica fold_a vbnc drain_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 ; short, its source node stays far above the loop crossover
+xicb fold_b vbnc drain_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 ; matches xica
 
 * folding sources
-xsrca fold_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=278 l=2 ad=80.62 as=80.62 pd=556.6 ps=556.6 nf=1 ; about 41 uA, wide for a 0.1 V vdsat near the top of the swing
-xsrcb fold_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=278 l=2 ad=80.62 as=80.62 pd=556.6 ps=556.6 nf=1 ; matches xsrca
+xsrca fold_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=218 l=1.75 nf=8 ad=39.5125 as=39.5125 pd=275.4 ps=275.4 ; 6.8 x reference, 33 uA, 1.75 um keeps the folding-node pole clear of the reset crossover
+xsrcb fold_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=218 l=1.75 nf=8 ad=39.5125 as=39.5125 pd=275.4 ps=275.4 ; matches xsrca
 
 * pfet cascodes
-xcpa mir vbpc fold_a vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1.5 ad=20.88 as=20.88 pd=144.58 ps=144.58 nf=1 ; lvt for gate room at 1.62 V, wide for a low vdsat at the top of the swing
-xcpb out vbpc fold_b vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1.5 ad=20.88 as=20.88 pd=144.58 ps=144.58 nf=1 ; matches xcpa
+xcpa mir vbpc fold_a vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.75 nf=4 ad=7.83 as=7.83 pd=55.74 ps=55.74 ; about 7.5 uA a branch, lvt for gate room at 1.62 V
+xcpb out vg_cpb fold_b vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.75 nf=4 ad=7.83 as=7.83 pd=55.74 ps=55.74 ; matches xcpa, gate from the boost amplifier
+
+* output cascode gain boost
+* Holds fold_b at fold_a, so the output cascode keeps its gain with under 0.15 V across it at the top of the swing.
+* The regular-vt pair has to sit a threshold below the folding nodes while its output drives the lvt cascode gate,
+* which leaves it only 20 to 40 mV above saturation at ss_cold.
+xbna boost_ref fold_a boost_tail vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 uA, moderate inversion for the most vgs
+xbnb vg_cpb fold_b boost_tail vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xbna
+xbpa boost_ref boost_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt, so boost_ref stays above the pair's sources at ss_cold
+xbpb vg_cpb boost_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xbpa
+xbt boost_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=8 ad=4.35 as=4.35 pd=32.9 ps=32.9 ; eight vbn fingers, 4 uA
+* The cascode gate needs a low impedance above the boost loop's crossover, or it follows fold_b through
+* its own gate capacitance and the reset margin falls below 60 degrees at ff_cold. The capacitor also sets that crossover
+* near 4 MHz, well below the folding-node pole and fast against the 1.6 us row.
+xcc vdd vg_cpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=4 nf=3 ad=7.25 as=7.25 pd=51.45 ps=51.45 ; about 0.8 pF, inverted at every corner
 
 * nfet cascode mirror
-xcna mir vbnc sinka vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 ; about 12 uA, gm/Id near 16
-xcnb out vbnc sinkb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 ; matches xcna
-xska sinka mir vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=3 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 nf=1 ; gm/Id near 5, 3 um rather than 8 keeps the mirror pole near 90 MHz
-xskb sinkb mir vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=3 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 nf=1 ; matches xska
+xcna mir vbnc sinka vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; gm/Id near 18
+xcnb out vbnc sinkb vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches xcna
+xska sinka mir vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; gm/Id near 4, 4 um for flicker, 40 mV above saturation at ss_hot
+xskb sinkb mir vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; matches xska
 
 * wiring
 cw_out out vss 5f
@@ -44,5 +63,6 @@ cw_fold_a fold_a vss 3f
 cw_fold_b fold_b vss 3f
 cw_inn inn vss 3f
 cw_inp inp vss 3f
+cw_vg_cpb vg_cpb vss 2f
 
 .ends ota

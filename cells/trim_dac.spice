@@ -1,41 +1,88 @@
 .subckt trim_dac vdd vss vbn trim4 trim3 trim2 trim1 trim0 fold_a fold_b
 
+* unit gate bias
+* The units run at gm/Id near 7 from their own gate, which vbn cannot give, because the
+* bus sink on vbn needs a low saturation voltage. The folding nodes sit near vdd, so the units have the room.
+* Noise on vbd reaches both folding nodes and cancels except for the difference of their unit counts.
+xbias_ref bias_p vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74 ; four vbn fingers, 2 uA
+xbias_pd bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long pfet mirror for low noise
+xbias_pm vbd bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* eight units as a diode, so each unit carries 0.25 uA
+xbias_d0 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbias_d1 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbias_d2 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbias_d3 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbias_d4 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbias_d5 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbias_d6 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbias_d7 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * binary sinks
-* 3 um fingers at L=8 on vbn, 0.5 uA a finger, long for matching and low flicker noise
-xsink0 tail0 vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsink1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xsink2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74
-xsink3 tail3 vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=8 ad=4.35 as=4.35 pd=32.9 ps=32.9
-xsink4 tail4 vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=8 nf=16 ad=7.83 as=7.83 pd=59.22 ps=59.22
+* 0.5 x 13 um units at 0.25 uA on vbd, 1, 2, 4, 8 and 16 of them, long for matching and low flicker noise
+* Each unit is its own device, as drawn. Grouped into nf fingers the single unit of bit 0 would carry 7 % more
+* than a unit of bit 4 at ff_cold, which took 22 % off the middle step.
+* 0.25 uA units give a step of 1.1 mV at tt and a range of +/-14.5 mV or more at every corner
+xsink0_0 tail0 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink1_0 tail1 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink1_1 tail1 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink2_0 tail2 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink2_1 tail2 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink2_2 tail2 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink2_3 tail2 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink3_0 tail3 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink3_1 tail3 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink3_2 tail3 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink3_3 tail3 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink3_4 tail3 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink3_5 tail3 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink3_6 tail3 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink3_7 tail3 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_0 tail4 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_1 tail4 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_2 tail4 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_3 tail4 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_4 tail4 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_5 tail4 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_6 tail4 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_7 tail4 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_8 tail4 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_9 tail4 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_10 tail4 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_11 tail4 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_12 tail4 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_13 tail4 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_14 tail4 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsink4_15 tail4 vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * steering switches
-* small so they add little to the folding nodes, wide enough to stay in triode at 8 uA
-xsta0 fold_a trim0 tail0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xstb0 fold_b trim0_b tail0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsta1 fold_a trim1 tail1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xstb1 fold_b trim1_b tail1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsta2 fold_a trim2 tail2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xstb2 fold_b trim2_b tail2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsta3 fold_a trim3 tail3 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstb3 fold_b trim3_b tail3 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsta4 fold_a trim4 tail4 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstb4 fold_b trim4_b tail4 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* small so they add little to the folding nodes, wide enough to stay in triode at 4 uA
+xsta0 fold_a trim0 tail0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstb0 fold_b trim0_b tail0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsta1 fold_a trim1 tail1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstb1 fold_b trim1_b tail1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsta2 fold_a trim2 tail2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstb2 fold_b trim2_b tail2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsta3 fold_a trim3 tail3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstb3 fold_b trim3_b tail3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsta4 fold_a trim4 tail4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstb4 fold_b trim4_b tail4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit inverters
 * minimum size, each drives only two switch gates
-xinvp0 trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinvn0 trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinvp1 trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinvn1 trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinvp2 trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinvn2 trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinvp3 trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinvn3 trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinvp4 trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinvn4 trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvp0 trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinvn0 trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvp1 trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinvn1 trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvp2 trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinvn2 trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvp3 trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinvn3 trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvp4 trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinvn4 trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wiring
 cw_fold_a fold_a vss 3f
 cw_fold_b fold_b vss 3f
 cw_vbn vbn vss 5f
+cw_vbd vbd vss 5f
 .ends
