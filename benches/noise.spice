@@ -26,15 +26,19 @@ cbus bus 0 2p
 cdec dec 0 5f
 
 * dc path across the feedback capacitor, kept out of the noise
-rdc bitline out 1t noisy=0
+rdc bitline out 1g noisy=0
 
 xdut vdd 0 iref vref bitline bitline out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec channel_core
 
-* gmin well below the 1 TOhm dc path, or it shifts the read operating point
+* the dc path is 1 GOhm, so the summing node's junction leakage at 105 C (about 10 pA)
+* moves the read level by about 10 mV, and its pole with Cf sits near 8 Hz, below the band;
+* gmin well below it, or it shifts the read operating point
 .option gmin=1e-15
 
 .control
 op
+let read_level_v = v(out)
+echo "read_level_v = $&read_level_v"
 noise v(bus) vvref dec 20 1k 1g 1
 
 * device densities for the noise of each group

@@ -29,11 +29,13 @@ cdec dec 0 5f
 
 * loop broken at the OTA's inverting gate
 vinject ota_inn bitline dc 0 ac 1
-rdc bitline out 1t noisy=0
+rdc bitline out 1g noisy=0
 
 xdut vdd 0 iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec channel_core
 
-* gmin well below the 1 TOhm dc path, or it shifts the read operating point
+* the dc path is 1 GOhm, so the summing node's junction leakage at 105 C (about 10 pA)
+* moves the read level by about 10 mV, and its pole with Cf sits near 8 Hz, below the band;
+* gmin well below it, or it shifts the read operating point
 .option gmin=1e-15
 
 .control
