@@ -14,6 +14,8 @@ RESISTOR = re.compile(r"^onoise_r(?P<path>.*?)(?<!_1overf)(?<!_thermal)$")
 # first matching prefix of the instance path below the channel
 GROUPS = [
     ("input_pair", ("xota.xin",)),
+    ("input_cascodes", ("xota.xic",)),
+    ("gain_boost", ("xota.xbn", "xota.xbpa", "xota.xbpb", "xota.xbt", "xota.xcc")),
     ("folding_sources", ("xota.xsrc",)),
     ("cascodes", ("xota.xcp", "xota.xcn")),
     ("mirror_sinks", ("xota.xsk",)),

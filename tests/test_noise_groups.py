@@ -55,6 +55,9 @@ def test_bench_resistors_are_their_own_group(tmp_path):
 
 @pytest.mark.parametrize("path, group", [
     ("xdut.xota.xina", "input_pair"),
+    ("xdut.xota.xicb", "input_cascodes"),
+    ("xdut.xota.xbpb", "gain_boost"),
+    ("xdut.xota.xbp", "ota_bias"),
     ("xdut.xota.xsrca", "folding_sources"),
     ("xdut.xota.xcpb", "cascodes"),
     ("xdut.xota.xskb", "mirror_sinks"),
