@@ -1,29 +1,62 @@
 jalcar reset switch
 .include $ROOT/cells/channel.spice
+.include $ROOT/benches/pixel.spice
 
-* the OTA output held at the reset level, the bitline on the summing node
+* supply and references
 vsupply vdd 0 {vdd}
-vout out 0 0.75
-cbitline inn 0 685.6f
-vrst rst_source 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
-rrst rst_source rst_in 100
-xdriver rst_in 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
-itest out inn pwl(0 0 0.3u 0 0.31u 1u 0.6u 1u 0.61u 0)
-xfeedback vdd 0 rst inn out feedback
+iiref vdd iref 5u
+rrefsrc vdd iref 20meg
+vvref vref_source 0 0.75
+rvref vref_source vref 1k
+
+* logic held at mid code, hold tracking, comparator idle, rst released at 1.5 us
+vhigh high 0 {vdd}
+rtrim4 high trim4 100
+rtrim3 0 trim3 100
+rtrim2 0 trim2 100
+rtrim1 0 trim1 100
+rtrim0 0 trim0 100
+rsample high sample 100
+rcmp 0 cmp_clk 100
+vrst rst_source 0 pwl(0 {vdd} 1.5u {vdd} 1.5001u 0)
+rrst rst_source rst 100
+
+* column with its pixel off, 1 uA through the closed switch from 0.5 to 1 us
+vword word 0 0
+xpixel bitline word photodiode pixel
+xload bitline bus column_load
+itest 0 bitline pwl(0 0 0.5u 0 0.51u 1u 1u 1u 1.01u 0)
+xdut vdd 0 iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec channel
 
 * KLU for the transient, it breaks only .noise
-.option klu
+* reltol of 1e-3 leaves about 0.3 mV of solver noise on the release step, 1e-5 settles it.
+* The default gmin of 1 pS on every junction of the summing node ramps the output by
+* 0.15 mV/us even at -40 C, so gmin is set well below the real leakage.
+.option klu reltol=1e-5 gmin=1e-15
 
 .control
-save v(inn)
-tran 0.1n 1.5u 0 1n
-meas tran closed_rest find v(inn) at=0.29u
-meas tran closed_driven find v(inn) at=0.59u
-meas tran before_release find v(inn) at=0.95u
-meas tran after_release find v(inn) at=1.4u
-let reset_on_kohm = (closed_driven - closed_rest) / 1u / 1000
-let reset_injection_mv = -(after_release - before_release) * (685.6f + 20f) / 20f * 1000
+save v(bitline) v(xdut.out)
+tran 0.1n 5u 0 1n
+
+* on-resistance across the closed switch, the OTA holding the loop
+meas tran inn_rest find v(bitline) at=0.45u
+meas tran out_rest find v(xdut.out) at=0.45u
+meas tran inn_driven find v(bitline) at=0.95u
+meas tran out_driven find v(xdut.out) at=0.95u
+let reset_on_kohm = ((inn_driven - out_driven) - (inn_rest - out_rest)) / 1u / 1000
+
+* release step at the OTA output
+* Leakage onto the summing node (the pixel's off access gate, the switch junctions) ramps
+* the output after the release, by about 0.6 mV/us at ss_hot. The settled ramp from 2 to
+* 3 us after the release is taken back to the release itself.
+meas tran before_release find v(xdut.out) at=1.45u
+meas tran early find v(xdut.out) at=3.5u
+meas tran late find v(xdut.out) at=4.5u
+let drift_mv_per_us = (late - early) * 1000
+let reset_injection_mv = (early - before_release) * 1000 - 2 * drift_mv_per_us
+
 echo "reset_on_kohm = $&reset_on_kohm"
 echo "reset_injection_mv = $&reset_injection_mv"
+echo "drift_mv_per_us = $&drift_mv_per_us"
 .endc
 .end
