@@ -10,7 +10,7 @@ LAYERS = {
     "poly": (66, 20), "npc": (95, 20), "licon": (66, 44), "li": (67, 20),
     "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
-    "capm": (89, 44),
+    "capm": (89, 44), "polyshort": (66, 15),
 }
 TEXTS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
@@ -38,6 +38,14 @@ class Device:
         self.gates = gates
 
 
+class Upright:
+    def __init__(self, x, y, w, y1, li0, li1, source, drain, column, gate):
+        self.x, self.y, self.w, self.y1 = x, y, w, y1
+        self.li0, self.li1 = li0, li1
+        self.source, self.drain = source, drain
+        self.column, self.gate = column, gate
+
+
 class Sheet:
     def __init__(self, name):
         self.name = name
@@ -46,6 +54,7 @@ class Sheet:
         self.top = self.layout.create_cell(name)
         self.taps = {"n": db.Region(), "p": db.Region()}
         self.areas = {"n": db.Region(), "p": db.Region()}
+        self.lvtn = db.Region()
 
     def box(self, x0, y0, x1, y1):
         return db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
@@ -71,6 +80,9 @@ class Sheet:
         for kind, layer, other in (("n", "nsdm", "p"), ("p", "psdm", "n")):
             implant = (self.areas[kind] - taps[other]) + taps[kind]
             self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(implant.merged())
+        # lvt islands closer than the lvtn spacing share one lvtn shape
+        close = int(round(0.2 / self.layout.dbu))
+        self.top.shapes(self.layout.layer(*LAYERS["lvtn"])).insert(self.lvtn.merged().sized(close).sized(-close))
         self.layout.write(os.path.join(folder, self.name + ".gds"))
 
     # contacts and vias
@@ -134,6 +146,10 @@ class Sheet:
                 edge += l
         return Device(x, y, x1, y + w, l, centres, gates)
 
+    def lvt(self, device):
+        box = self.box(device.x0 - 0.18, device.y0 - 0.18, device.x1 + 0.18, device.y1 + 0.18)
+        self.lvtn.insert(box.to_itype(self.layout.dbu))
+
     def gate_contact(self, device, index, above, offset=0.33):
         # poly from the gate end to a contact beyond the diffusion
         x = device.gates[index]
@@ -141,6 +157,47 @@ class Sheet:
         self.rect("poly", x - device.l / 2, device.y1 if above else device.y0, x + device.l / 2, y)
         self.poly_contact(x, y)
         return x, y
+
+    def upright(self, x, y, w, l, sd=0.35):
+        # diffusion from y along +y under one gate: source row below, drain row above,
+        # gate contacts in a column left of the diffusion
+        height = 2 * sd + l
+        self.rect("diff", x, y, x + w, y + height)
+        # the gate contacts keep 0.235 um from the diffusion, which pfets need
+        column = x - 0.32
+        self.rect("poly", column - 0.165, y + sd, x + w + 0.13, y + sd + l)
+        strip = spread(x, x + w, 0.17, 0.17, 0.06)
+        li0, li1 = strip[0] - 0.165, strip[-1] + 0.165
+        # a one-cut row gets taller li for its minimum area
+        half = 0.085 if li1 - li0 > 0.4 else 0.105
+        source, drain = y + sd / 2, y + height - sd / 2
+        for row in (source, drain):
+            for xc in strip:
+                self.square("licon", xc, row, 0.17)
+            self.rect("li", li0, row - half, li1, row + half)
+        gate = spread(y + sd, y + sd + l, 0.17, 0.17, 0.1)
+        for yc in gate:
+            self.square("licon", column, yc, 0.17)
+        self.rect("npc", column - 0.185, gate[0] - 0.185, column + 0.185, gate[-1] + 0.185)
+        self.rect("li", column - 0.085, gate[0] - 0.165, column + 0.085, gate[-1] + 0.165)
+        return Upright(x, y, w, y + height, li0, li1, source, drain, column, gate)
+
+    def upright_gate(self, unit, high=None):
+        # mcons up the gate column under met1, which runs on up to high if given
+        mcons = spread(unit.gate[0] - 0.165, unit.gate[-1] + 0.165, 0.17, 0.19, 0.0)
+        for y in mcons:
+            self.square("mcon", unit.column, y, 0.17)
+        low = mcons[0] - 0.145
+        high = mcons[-1] + 0.145 if high is None else high
+        self.rect("m1", unit.column - 0.115, low, unit.column + 0.115, high)
+        return low, high
+
+    def upright_drain(self, unit):
+        pads = spread(max(unit.li0, unit.x + 0.1), min(unit.li1, unit.x + unit.w - 0.1), 0.17, 0.19, 0.0)
+        for x in pads:
+            self.square("mcon", x, unit.drain, 0.17)
+        self.rect("m1", pads[0] - 0.145, unit.drain - 0.115, pads[-1] + 0.145, unit.drain + 0.115)
+        return pads[0] - 0.145, pads[-1] + 0.145
 
     # taps
 
@@ -177,86 +234,71 @@ class Sheet:
 
 def draw_trim_dac():
     # sizes from cells/trim_dac.spice
-    UNIT_W = 3.0
-    UNIT_L = 8.0
+    UNIT_W = 0.5
+    UNIT_L = 13.0
+    REF_W = 3.0
+    REF_L = 8.0
+    REF_FINGERS = 4
+    MIRROR_W = 4.0
+    MIRROR_L = 4.0
     SWITCH_W = [0.5, 0.5, 0.5, 1.0, 1.0]
     SWITCH_L = 0.15
     INV_NW = 0.42
     INV_PW = 0.84
     INV_L = 0.15
 
-    # bit of every unit, bottom row first, D for a grounded dummy: bit 0 sits at the centre
-    # and every other unit has its partner mirrored through the centre
+    # drain of every unit, bottom row first: a bit, B for the vbd diode, D for a grounded dummy.
+    # bit 0 sits at the centre and every other unit has its partner mirrored through the centre
     UNIT_MAP = [
-        "DDDDDDDDDDDDD",
-        "D44434234344D",
-        "DD432101234DD",
-        "D44343243444D",
-        "DDDDDDDDDDDDD",
+        "DDDDDDDDDDDDDDD",
+        "D434B432B434B4D",
+        "D43B4210124B34D",
+        "D4B434B234B434D",
+        "DDDDDDDDDDDDDDD",
     ]
+    NETS = {"0": "tail0", "1": "tail1", "2": "tail2", "3": "tail3", "4": "tail4", "B": "vbd", "D": None}
+    COUNTS = {"tail0": 1, "tail1": 2, "tail2": 4, "tail3": 8, "tail4": 16, "vbd": 8}
     rows, columns = len(UNIT_MAP), len(UNIT_MAP[0])
-    bits = {(row, column): None if char == "D" else int(char)
-            for row, line in enumerate(UNIT_MAP) for column, char in enumerate(line)}
-    for bit in range(5):
-        places = [place for place, value in bits.items() if value == bit]
-        assert len(places) == 2 ** bit
-        assert all(bits[rows - 1 - row, columns - 1 - column] == bit for row, column in places)
+    drains = {(row, column): NETS[char] for row, line in enumerate(UNIT_MAP) for column, char in enumerate(line)}
+    for net, count in COUNTS.items():
+        places = [place for place, value in drains.items() if value == net]
+        assert len(places) == count
+        assert all(drains[rows - 1 - row, columns - 1 - column] == net for row, column in places)
 
     sheet = Sheet("trim_dac")
     w_tap = TAP_WIDTH
     sd = 0.35
     height = 2 * sd + UNIT_L
-    pitch_x = UNIT_W + 1.0
-    tracks = ["vbn", "tail0", "tail1", "tail2", "tail3", "tail4"]
-    pitch_y = snap(height + 0.46 + 0.6 * len(tracks) + 0.4 + w_tap + 0.3)
+    pitch_x = 1.4
+    tracks = ["vbd", "tail0", "tail1", "tail2", "tail3", "tail4"]
+    # a row of dummies needs no tracks above it
+    row_y = [0.0]
+    for line in UNIT_MAP[:-1]:
+        above = 0.46 + 0.6 * len(tracks) + 0.4 if line.strip("D") else 0.3
+        row_y.append(snap(row_y[-1] + height + above + w_tap + 0.3))
 
     def track_y(row, net):
-        return row * pitch_y + height + 0.46 + 0.6 * tracks.index(net)
+        return row_y[row] + height + 0.46 + 0.6 * tracks.index(net)
 
-    # unit array
+    # unit array, sources down to the tap rung below each row
     taps = {}
-    for (row, column), bit in sorted(bits.items()):
-        x, y = column * pitch_x, row * pitch_y
-        sheet.rect("diff", x, y, x + UNIT_W, y + height)
-        sheet.rect("poly", x - 0.45, y + sd, x + UNIT_W + 0.13, y + sd + UNIT_L)
-
-        # source row joins the tap rung below, drain row on top
-        strip = spread(x, x + UNIT_W, 0.17, 0.17, 0.06)
-        li0, li1 = strip[0] - 0.165, strip[-1] + 0.165
-        source_y, drain_y = y + sd / 2, y + sd + UNIT_L + sd / 2
-        for yc in (source_y, drain_y):
-            for xc in strip:
-                sheet.square("licon", xc, yc, 0.17)
-            sheet.rect("li", li0, yc - 0.085, li1, yc + 0.085)
-        sheet.rect("li", li0, y - 0.3 - w_tap / 2, li1, source_y)
-
-        # gate contacts down the left side
-        gate = spread(y + sd, y + sd + UNIT_L, 0.17, 0.17, 0.1)
-        for yc in gate:
-            sheet.square("licon", x - 0.285, yc, 0.17)
-        sheet.rect("npc", x - 0.47, gate[0] - 0.185, x - 0.1, gate[-1] + 0.185)
-        sheet.rect("li", x - 0.37, gate[0] - 0.165, x - 0.2, gate[-1] + 0.165)
-
-        if bit is None:
-            sheet.rect("li", x - 0.37, source_y - 0.085, x - 0.2, drain_y + 0.085)
-            sheet.rect("li", x - 0.37, source_y - 0.085, li0 + 0.2, source_y + 0.085)
-            sheet.rect("li", x - 0.37, drain_y - 0.085, li0 + 0.2, drain_y + 0.085)
+    for (row, column), net in sorted(drains.items()):
+        x, y = column * pitch_x, row_y[row]
+        unit = sheet.upright(x, y, UNIT_W, UNIT_L, sd)
+        sheet.rect("li", unit.li0, y - 0.3 - w_tap / 2, unit.li1, unit.source)
+        if net is None:
+            sheet.rect("li", unit.column - 0.085, unit.source - 0.085, unit.column + 0.085, unit.drain + 0.085)
+            for yc in (unit.source, unit.drain):
+                sheet.rect("li", unit.column - 0.085, yc - 0.085, unit.li0 + 0.2, yc + 0.085)
             continue
 
-        mcons = spread(gate[0] - 0.165, gate[-1] + 0.165, 0.17, 0.19, 0.0)
-        for yc in mcons:
-            sheet.square("mcon", x - 0.285, yc, 0.17)
-        sheet.rect("m1", x - 0.4, mcons[0] - 0.145, x - 0.17, track_y(row, "vbn"))
-        sheet.via1(x - 0.285, track_y(row, "vbn"))
-        taps.setdefault((row, "vbn"), []).append(x - 0.285)
+        sheet.upright_gate(unit, track_y(row, "vbd"))
+        sheet.via1(unit.column, track_y(row, "vbd"))
+        taps.setdefault((row, "vbd"), []).append(unit.column)
 
-        drain = spread(max(li0, x + 0.1), min(li1, x + UNIT_W - 0.1), 0.17, 0.19, 0.0)
-        for xc in drain:
-            sheet.square("mcon", xc, drain_y, 0.17)
-        sheet.rect("m1", drain[0] - 0.145, drain_y - 0.115, drain[-1] + 0.145, drain_y + 0.115)
-        net = "tail%d" % bit
+        sheet.upright_drain(unit)
         stub = x + UNIT_W / 2
-        sheet.rect("m1", stub - 0.16, drain_y, stub + 0.16, track_y(row, net))
+        sheet.rect("m1", stub - 0.16, unit.drain, stub + 0.16, track_y(row, net))
         sheet.via1(stub, track_y(row, net))
         taps.setdefault((row, net), []).append(stub)
 
@@ -264,10 +306,10 @@ def draw_trim_dac():
     left = -0.75 - w_tap
     right = (columns - 1) * pitch_x + UNIT_W + 0.45 + w_tap
     bottom = -0.3 - w_tap
-    top = (rows - 1) * pitch_y + height + 0.3 + w_tap
+    top = row_y[-1] + height + 0.3 + w_tap
     sheet.tap_ring("p", left, bottom, right, top)
     for row in range(1, rows):
-        y = row * pitch_y - 0.3
+        y = row_y[row] - 0.3
         sheet.tap_strip("p", left, y - w_tap, right, y, skip=w_tap + 0.2)
     sheet.label("m1", left + w_tap / 2, (bottom + top) / 2, "vss")
 
@@ -280,17 +322,64 @@ def draw_trim_dac():
         sheet.via1(bus_x[net], y)
         bus_span.setdefault(net, []).append(y)
 
-    # steering switches and bit inverters, one slice a bit
+    # columns beside the buses: the vbd reference and the switches in p-taps, the mirror and the inverters in n-taps
     p_left = bus_x[tracks[-1]] + 0.66
     switch_x = p_left + w_tap + 0.45
     nfet_x = switch_x + 3 * 0.7 + 2 * SWITCH_L + 0.6
     p_right = nfet_x + 2 * 0.5 + INV_L + 0.35 + w_tap
     n_left = p_right + 0.6
     pfet_x = n_left + w_tap + 0.45
-    n_right = pfet_x + 2 * 0.5 + INV_L + 0.35 + w_tap
+    mirror_x = n_left + w_tap + 0.77
+    n_right = max(pfet_x + 2 * 0.5 + INV_L + 0.35, mirror_x + MIRROR_W + 0.43) + w_tap
     edge = n_right + 0.5
+
+    # vbd reference: four vbn fingers into the pfet mirror
+    ref_x = p_left + w_tap + 0.77
+    line_x = ref_x + REF_W + 0.45
+    y = bottom + w_tap + 0.4
+    fingers = []
+    for _ in range(REF_FINGERS):
+        unit = sheet.upright(ref_x, y, REF_W, REF_L, sd)
+        sheet.rect("li", unit.li0, unit.source - 0.085, p_right - w_tap, unit.source + 0.085)
+        gate = sheet.upright_gate(unit)
+        pads = sheet.upright_drain(unit)
+        sheet.rect("m1", pads[-1], unit.drain - 0.115, line_x + 0.15, unit.drain + 0.115)
+        fingers.append((unit, gate))
+        y += 2 * sd + REF_L + 0.6
+    column = fingers[0][0].column
+    sheet.rect("m1", column - 0.115, fingers[0][1][0], column + 0.115, fingers[-1][1][1])
+    sheet.label("m1", column, (fingers[0][1][0] + fingers[-1][1][1]) / 2, "vbn")
+
+    # xbias_pd below xbias_pm, their gates on one met1 column
+    y = bottom + w_tap + 0.4
+    mirror = []
+    for _ in range(2):
+        unit = sheet.upright(mirror_x, y, MIRROR_W, MIRROR_L, sd)
+        sheet.rect("li", unit.li0, unit.source - 0.085, n_right - w_tap, unit.source + 0.085)
+        gate = sheet.upright_gate(unit)
+        pads = sheet.upright_drain(unit)
+        mirror.append((unit, gate, pads))
+        y += 2 * sd + MIRROR_L + 0.6
+    (diode, diode_gate, diode_pads), (output, output_gate, _) = mirror
+    column = diode.column
+    sheet.rect("m1", column - 0.115, diode_gate[0], column + 0.115, output_gate[1])
+    sheet.rect("m1", column - 0.115, diode.drain - 0.115, diode_pads[-1], diode.drain + 0.115)
+
+    # bias_p and vbd across the columns on met2
+    sheet.rect("m1", line_x - 0.15, diode.drain - 0.16, line_x + 0.15, fingers[-1][0].drain + 0.115)
+    sheet.via1(line_x, diode.drain)
+    sheet.via1(column, diode.drain)
+    sheet.rect("m2", line_x - 0.16, diode.drain - 0.16, column + 0.16, diode.drain + 0.16)
+    middle = mirror_x + MIRROR_W / 2
+    sheet.via1(middle, output.drain)
+    sheet.via1(bus_x["vbd"], output.drain)
+    sheet.rect("m2", bus_x["vbd"] - 0.16, output.drain - 0.16, middle + 0.16, output.drain + 0.16)
+    bus_span["vbd"].append(output.drain)
+
+    # steering switches and bit inverters, one slice a bit
     slice_pitch = max(SWITCH_W) + max(INV_PW, INV_NW) + 0.6
-    slice_y = [max(0.8, INV_PW - SWITCH_W[0] + 0.45) + bit * slice_pitch for bit in range(5)]
+    base = fingers[-1][0].y1 + 1.0
+    slice_y = [base + bit * slice_pitch for bit in range(5)]
     ring_top = slice_y[-1] + SWITCH_W[-1] + 0.9 + w_tap
 
     for bit, (y, w) in enumerate(zip(slice_y, SWITCH_W)):
@@ -320,9 +409,9 @@ def draw_trim_dac():
         sheet.label("m2", edge - 0.2, trim_y, "trim%d" % bit)
         sheet.rect("m2", switch.gates[1] - 0.16, trim_b_y - 0.16, drain + 0.16, trim_b_y + 0.16)
 
-    for net, x in (("fold_a", switch.sd[0]), ("fold_b", switch.sd[2])):
+    for net, x, height in (("fold_a", switch.sd[0], 0.4), ("fold_b", switch.sd[2], -0.9)):
         sheet.rect("m1", x - 0.115, slice_y[0], x + 0.115, ring_top + 0.6)
-        sheet.label("m1", x, ring_top + 0.4, net)
+        sheet.label("m1", x, ring_top + height, net)
 
     # the switch ring leaves its top side without met1 for fold_a and fold_b
     sheet.tap_ring("p", p_left, bottom, p_right, ring_top, metal="lbr")
@@ -331,9 +420,7 @@ def draw_trim_dac():
     sheet.tap_strip("p", right - w_tap, bottom, p_left + w_tap, bottom + w_tap, skip=w_tap + 0.2)
 
     for net, ys in bus_span.items():
-        high = top + 0.6 if net == "vbn" else max(ys)
-        sheet.rect("m1", bus_x[net] - 0.16, min(ys) - 0.16, bus_x[net] + 0.16, high + 0.16)
-    sheet.label("m1", bus_x["vbn"], top + 0.5, "vbn")
+        sheet.rect("m1", bus_x[net] - 0.16, min(ys) - 0.16, bus_x[net] + 0.16, max(ys) + 0.16)
     return sheet
 
 
@@ -478,7 +565,251 @@ def draw_feedback():
     return sheet
 
 
-DRAWINGS = (draw_trim_dac, draw_feedback)
+def draw_ota():
+    # an island is one diffusion with its nets in order, source or drain and gate alternating.
+    # Dummies share a diffusion only where it ends on the body supply; elsewhere they sit on
+    # their own with every terminal on the supply, so LVS drops them as shorted devices.
+    def island(w, l, nets, lvt=False, sd=0.5):
+        return {"w": w, "l": l, "nets": nets.split(), "lvt": lvt, "sd": sd}
+
+    def dummy(w, l, net, lvt=False, sd=0.5):
+        return island(w, l, " ".join([net] * 3), lvt, sd)
+
+    def space(width):
+        return island(0, 0, "", sd=width)
+
+    def shared(source, pairs):
+        # finger pairs around a common drain, sources between the pairs
+        nets = [source]
+        for gate, drain in pairs:
+            nets += [gate, drain, gate, source]
+        return " ".join(nets)
+
+    # vbn mirror: xref, xbp, xbc and xbt in 3/8 finger pairs
+    bank = ["iref"] * 5 + ["vbp"] * 5 + ["vbpc"] * 5 + ["boost_tail"] * 4
+    bank = [island(3, 8, shared("vss", [("vbn", net) for net in bank[start:end]]))
+            for start, end in ((0, 3), (3, 6), (6, 9), (9, 12), (12, 15), (15, 17), (17, 19))]
+
+    # input quad (xina on A, xinb on B) over the two halves of xtail, with the output mirror
+    # and boost pair below and the input cascodes (ABBA) and bias diodes above
+    tail = island(11, 2, shared("vss", [("vbt", "tail")] * 2))
+    lower = [
+        dummy(12, 0.5, "vss", True), island(12, 0.5, "drain_a inp tail inn drain_b inn tail inp drain_a", True),
+        dummy(12, 0.5, "vss", True), tail,
+        dummy(10, 1, "vss"), island(10, 1, "sinka vbnc mir"), island(10, 1, "out vbnc sinkb"), dummy(10, 1, "vss"),
+        dummy(1.5, 4, "vss"), island(1.5, 4, "sinka mir vss mir sinkb"), dummy(1.5, 4, "vss"),
+        island(10, 2, "vss vbt vbt"),
+    ]
+    cascode = lambda nets: island(6, 0.25, nets, True, 0.6)
+    upper = [
+        dummy(12, 0.5, "vss", True), island(12, 0.5, "drain_b inn tail inp drain_a inp tail inn drain_b", True),
+        dummy(12, 0.5, "vss", True), tail, island(10, 2, "vss cascode_foot cascode_foot"),
+        dummy(6, 0.25, "vss", True, 0.6), cascode("drain_a vbnc fold_a"), cascode("drain_b vbnc fold_b"),
+        cascode("fold_b vbnc drain_b"), cascode("fold_a vbnc drain_a"), dummy(6, 0.25, "vss", True, 0.6),
+        dummy(1, 1, "vss"), island(1, 1, "boost_ref fold_a boost_tail fold_b vg_cpb"), dummy(1, 1, "vss"),
+        island(10, 1, shared("cascode_foot", [("vbnc", "vbnc")] * 3)),
+    ]
+
+    # pfet cascodes (ABBA of finger pairs) with the boost capacitor, cascode bias and boost load, all lvt,
+    # then the folding sources (AABBBBAA twice, a dummy at each end) and the vbp branches
+    pfet_cascode = lambda nets: island(9, 0.75, nets, True)
+    cascodes = [
+        island(10, 4, "vdd vg_cpb vdd vg_cpb vdd vg_cpb vdd", True), space(8.2),
+        dummy(9, 0.75, "vdd", True), pfet_cascode("fold_a vbpc mir vbpc fold_a"),
+        pfet_cascode("fold_b vg_cpb out vg_cpb fold_b"), pfet_cascode("fold_b vg_cpb out vg_cpb fold_b"),
+        pfet_cascode("fold_a vbpc mir vbpc fold_a"), dummy(9, 0.75, "vdd", True),
+        island(4, 2, "vdd vbpc vbpc", True), dummy(4, 1, "vdd", True),
+        island(4, 1, "boost_ref boost_ref vdd boost_ref vg_cpb", True), dummy(4, 1, "vdd", True),
+    ]
+    folds = ["fold_a", "fold_b", "fold_b", "fold_a"] * 2
+    sources = [
+        island(16, 1.75, shared("vdd", [("vbp", "vbp"), ("vbp", "vbnc"), ("vbp", "vbt")])),
+        island(27.25, 1.75, "vdd vdd " + shared("vdd", [("vbp", net) for net in folds]) + " vdd vdd"),
+    ]
+
+    # rings from the bottom, channels of tracks and strips of islands alternating; "tap" is a tap rung.
+    # a net listed twice in a channel takes its lower track from the strip below and its upper one from above
+    RINGS = [
+        ("p", [["vss", "vbn"], [bank[0]], ["iref", "vbp", "vbn"], [bank[1]], ["vss", "vbn"], [bank[2]],
+               ["vbp", "vbpc", "tap"], [bank[3]], ["vss", "vbn"], [bank[4]], ["vbpc", "boost_tail"], [bank[5]],
+               ["vss", "vbn"], [bank[6]], ["boost_tail"]]),
+        ("p", [["sinka", "sinkb", "mir", "out", "vbnc", "drain_a", "drain_b", "vss", "tap"], lower,
+               ["inp", "inn", "tail", "vbt", "inn", "inp"], upper,
+               ["tap", "vss", "drain_a", "drain_b", "fold_a", "vss", "fold_b", "vbnc", "cascode_foot", "boost_tail",
+                "boost_ref", "vg_cpb"]]),
+        ("n", [["fold_a", "vdd", "fold_b"], cascodes,
+               ["mir", "out", "vbpc", "vg_cpb", "boost_ref", "fold_a", "vdd", "fold_b", "tap"], sources,
+               ["tap", "vdd", "vbp", "vbnc", "vbt"]]),
+    ]
+    # x of the met3 trunk of every net with tracks in more than one channel
+    TRUNKS = {
+        "inp": -28.2, "inn": -27.4, "drain_b": -24.8, "drain_a": -23.2, "vbp": -17.0, "vbt": -15.0, "vbnc": -13.0,
+        "mir": -1.6, "out": 0.0, "fold_a": 2.4, "fold_b": 5.6, "vbpc": 11.0, "boost_ref": 12.6, "boost_tail": 14.8,
+        "vg_cpb": 17.0, "vbn": 20.0,
+    }
+    PAIRS = [("fold_a", "fold_b"), ("drain_a", "drain_b")]
+    PORTS = ["vdd", "vss", "iref", "inp", "inn", "out", "fold_a", "fold_b", "vbn"]
+
+    sheet = Sheet("ota")
+    w_tap = TAP_WIDTH
+    pitch = 0.6
+
+    def length(item):
+        count = len(item["nets"]) // 2
+        return (count + 1) * item["sd"] + count * item["l"]
+
+    def place(strip):
+        # x of each island from the left end of the ring, wider gaps where lvt changes
+        xs, x = [], 0.0
+        for index, item in enumerate(strip):
+            if index:
+                x += 0.4 if item["lvt"] == strip[index - 1]["lvt"] else 0.6
+            xs.append(x)
+            x += length(item)
+        return xs, x
+
+    placed = [[place(element) if index % 2 else None for index, element in enumerate(ring)] for _, ring in RINGS]
+    inner = snap(max(width for ring in placed for _, width in filter(None, ring)) / 2 + 0.5)
+    outer = inner + w_tap
+
+    def slots(entries, start):
+        # a rung takes half a pitch more on each side than a track
+        ys, y = [], start
+        for index, net in enumerate(entries):
+            if index:
+                y += pitch
+            if net == "tap":
+                y += 0.15 if index == 0 else 0.3
+            ys.append(snap(y))
+            if net == "tap":
+                y += 0.15 if index == len(entries) - 1 else 0.3
+        return ys, y
+
+    tracks = {}
+    stubs = []
+
+    def track(channel, net, lowest):
+        found = [entry for entry in channel if entry[0] == net]
+        return (found[0] if lowest else found[-1]) if found else None
+
+    def stub(x, y0, y1, net):
+        # met1 from a contact to its track; stubs of two nets must not meet
+        low, high = min(y0, y1) - 0.16, max(y0, y1) + 0.16
+        for other in stubs:
+            assert other[3] == net or abs(other[0] - x) > 0.415 or other[2] < low or other[1] > high, (net, other)
+        stubs.append((x, low, high, net))
+        sheet.rect("m1", x - 0.115, min(y0, y1), x + 0.115, max(y0, y1))
+        sheet.via1(x, y1)
+
+    y = 0.0
+    for number, ((kind, ring), places) in enumerate(zip(RINGS, placed)):
+        bottom = y
+        y += w_tap + 0.5
+        for index, element in enumerate(ring):
+            if index % 2 == 0:
+                if (number, index) not in tracks:
+                    ys, _ = slots(element, y)
+                    tracks[number, index] = [[net, ty, []] for net, ty in zip(element, ys)]
+                last = tracks[number, index][-1]
+                y = last[1] + (0.15 if last[0] == "tap" else 0) + (0.5 if index == len(ring) - 1 else 0.8)
+                continue
+            height = max(item["w"] for item in element)
+            below = tracks[number, index - 1]
+            ys, _ = slots(ring[index + 1], y + height + 0.8)
+            above = tracks[number, index + 1] = [[net, ty, []] for net, ty in zip(ring[index + 1], ys)]
+            for x, item in zip(places[index][0], element):
+                nets = item["nets"]
+                if not nets:
+                    continue
+                device = sheet.mos(x - inner + 0.5, y + (height - item["w"]) / 2, item["w"], item["l"],
+                                   fingers=len(nets) // 2, sd=item["sd"])
+                if item["lvt"]:
+                    sheet.lvt(device)
+                for column, net in enumerate(nets):
+                    entry = track(below, net, False) or track(above, net, True)
+                    assert entry, net
+                    if column % 2:
+                        xc, yc = sheet.gate_contact(device, column // 2, above=entry in above)
+                    else:
+                        xc, yc = device.sd[column // 2], (device.y0 + device.y1) / 2
+                    stub(xc, yc, entry[1], net)
+                    entry[2].append(xc)
+
+        # rungs, and the ring's own supply tracks landing on both of its sides
+        supply = {"p": "vss", "n": "vdd"}[kind]
+        for (owner, _), channel in tracks.items():
+            for net, ty, xs in channel:
+                if owner == number and net == "tap":
+                    sheet.tap_strip(kind, -outer, ty - w_tap / 2, outer, ty + w_tap / 2, metal=False, skip=w_tap + 0.2)
+                if owner == number and net == supply:
+                    for x in (-outer + w_tap / 2, outer - w_tap / 2):
+                        sheet.via1(x, ty)
+                        xs.append(x)
+        top = y + w_tap
+        sheet.tap_ring(kind, -outer, bottom, outer, top)
+        sheet.label("m1", -outer + w_tap / 2, (bottom + top) / 2, supply)
+        if number + 1 < len(RINGS):
+            # rings of one kind share their tap strip
+            following = RINGS[number + 1][0]
+            y = top - w_tap if following == kind else top + 0.6
+
+    # xstrap between the iref and vbn tracks, left of the vbn mirror. Magic extracts poly under
+    # the poly.short marker (66/15) as res_generic_po, and the kit's KLayout deck leaves it alone.
+    strap_x = -outer - 0.75
+    channel = [channel for channel in tracks.values() if track(channel, "iref", True)][0]
+    ends = []
+    for net in ("iref", "vbn"):
+        _, end, xs = track(channel, net, True)
+        sheet.poly_contact(strap_x, end)
+        sheet.via1(strap_x, end)
+        xs.append(strap_x)
+        ends.append(end)
+    middle = sum(ends) / 2
+    sheet.rect("poly", strap_x - 0.165, min(ends), strap_x + 0.165, max(ends))
+    sheet.rect("polyshort", strap_x - 0.165, middle - 0.165, strap_x + 0.165, middle + 0.165)
+    iref = track(channel, "iref", True)
+    iref[2].append(-outer - 1.5)
+    sheet.label("m2", -outer - 1.5, iref[1], "iref")
+
+    # met2 tracks out to their trunks; the tracks of a pair are mirror images in their channel
+    spans = {}
+    for channel in tracks.values():
+        for entry in channel:
+            ends = entry[2] + ([TRUNKS[entry[0]]] if entry[0] in TRUNKS else [])
+            if entry[0] != "tap":
+                spans[id(entry)] = [min(ends), max(ends)]
+        for first, second in PAIRS:
+            a, b = track(channel, first, True), track(channel, second, True)
+            if a and b:
+                a, b = spans[id(a)], spans[id(b)]
+                axis = min(a[0], b[0]) + max(a[1], b[1])
+                a[:], b[:] = ([min(a[0], axis - b[1]), max(a[1], axis - b[0])],
+                              [min(b[0], axis - a[1]), max(b[1], axis - a[0])])
+
+    reach = {}
+    for channel in tracks.values():
+        for entry in channel:
+            net, ty, _ = entry
+            if net == "tap":
+                continue
+            x0, x1 = spans[id(entry)]
+            sheet.rect("m2", x0 - 0.16, ty - 0.16, x1 + 0.16, ty + 0.16)
+            # via pads of one net closer than their spacing are joined
+            xs = sorted(entry[2])
+            for left, right in zip(xs, xs[1:]):
+                if right - left < 0.8:
+                    sheet.rect("m1", left, ty - 0.16, right, ty + 0.16)
+            if net in TRUNKS:
+                sheet.via2(TRUNKS[net], ty)
+                reach.setdefault(net, []).append(ty)
+    for net, ys in reach.items():
+        sheet.rect("m3", TRUNKS[net] - 0.2, min(ys) - 0.25, TRUNKS[net] + 0.2, max(ys) + 0.25)
+        if net in PORTS:
+            sheet.label("m3", TRUNKS[net], (min(ys) + max(ys)) / 2, net)
+    return sheet
+
+
+DRAWINGS = (draw_trim_dac, draw_feedback, draw_ota)
 
 
 def main():

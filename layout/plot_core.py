@@ -8,7 +8,7 @@ import klayout.lay as lay
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 
-def plot(gds, png, width=900):
+def plot(gds, png, size=1200):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -16,11 +16,13 @@ def plot(gds, png, width=900):
     view.load_layout(gds, True)
     view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    box = box.enlarged(box.width() * 0.03, box.height() * 0.03)
-    height = max(200, int(width * box.height() / box.width()))
-    view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
+
+    # the cell's own extent, so a tall block is not drawn into a square
+    box = view.cellview(0).layout().top_cell().dbbox()
+    margin = 0.03 * max(box.width(), box.height())
+    box = box.enlarged(margin, margin)
+    scale = size / max(box.width(), box.height())
+    view.save_image_with_options(png, int(box.width() * scale), int(box.height() * scale), 0, 0, 0, box, False)
 
 
 def main():
