@@ -1,4 +1,4 @@
-.subckt feedback vdd vss rst inn out
+.subckt feedback vdd vss rst inn out vref
 
 * feedback capacitor
 * 2.965 x 2.965 um gives 19.4 fF at typical, top plate on the summing node; with the
@@ -6,18 +6,21 @@
 xcf inn out sky130_fd_pr__cap_mim_m3_1 w=2.965 l=2.965
 
 * reset gate
-* lvt nfet sized for 3.2 kOhm at 0.75 V on a 1.62 V gate at ss_cold, since its pole with the bitline sits in the reset loop
-* No pfet sits beside it. At 0.75 V a pfet lowers the on-resistance by 5% at ss_cold, while
+* The switch and its dummy sit in their own p-well in a deep n-well, tied to vref. The summing
+* node then has no bias across its n+ junctions, whose leakage to the substrate otherwise ramps
+* the output by 0.8 mV/us at ss_hot and sets the row time there.
+* lvt nfet, 1.4 kOhm at 0.75 V at ss_cold with its body on vref, since its pole with the bitline sits in the reset loop
+* No pfet sits beside it. A pfet at 0.75 V lowers the on-resistance by little, while
 * the charge of an lvt pfet and its dummy grows to several mV at ff and 105 C and their
 * mismatch tripled the spread of the charge between columns.
-xnsw inn rst out vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xnsw inn rst out vref sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * dummy
 * Behind the gate the OTA output has only about 50 fF before the hold's sampling gate, so
 * more than half of the gate's charge lands on the summing node. The dummy takes that share
 * back, and it is longer than the gate because a longer dummy tracks the share over the corners.
-* 0.005 um of length moves the charge by about -1 mV
-xndum inn rst_b inn vss sky130_fd_pr__nfet_01v8_lvt w=1.14 l=0.19 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
+* 0.005 um of width or length moves the charge by -0.3 to -1.2 mV
+xndum inn rst_b inn vref sky130_fd_pr__nfet_01v8_lvt w=1.03 l=0.22 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
 
 * gate driver
 xinvp rst_b rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.22 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

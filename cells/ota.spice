@@ -57,12 +57,4 @@ xcnb out vbnc sinkb vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=2
 xska sinka mir vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; gm/Id near 4, 4 um for flicker, 40 mV above saturation at ss_hot
 xskb sinkb mir vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; matches xska
 
-* wiring
-cw_out out vss 5f
-cw_fold_a fold_a vss 3f
-cw_fold_b fold_b vss 3f
-cw_inn inn vss 3f
-cw_inp inp vss 3f
-cw_vg_cpb vg_cpb vss 2f
-
 .ends ota

@@ -1,8 +1,9 @@
 .subckt sample_hold vdd vss sample in hold
 
 * hold capacitor
-* 31.5 x 31.5 um gives 2.0 pF at typical, sized for kT/C and the OTA noise bandwidth
-xch hold vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* 34.5 x 34.5 um gives 2.4 pF at typical; with the drawn OTA's folding nodes the reset loop
+* needs this much load for 60 degrees at ff_cold, and it lowers kT/C and the OTA noise bandwidth
+xch hold vss sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
 
 * sampling gate
 * lvt pair so one device conducts over 0.7 V to 1.4 V at ss_cold, about 1 kOhm with 2 pF

@@ -80,9 +80,4 @@ xinvn3 trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 xinvp4 trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinvn4 trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wiring
-cw_fold_a fold_a vss 3f
-cw_fold_b fold_b vss 3f
-cw_vbn vbn vss 5f
-cw_vbd vbd vss 5f
 .ends
