@@ -426,139 +426,118 @@ def draw_trim_dac():
 
 def draw_feedback():
     # sizes from cells/feedback.spice
-    CF_W = 3.01
-    CF_L = 3.01
-    NSW_W = 2.4
-    NSW_L = 0.15
-    PSW_W = 2.0
-    PSW_L = 0.35
-    NDUM_W = 1.2
-    PDUM_W = 1.0
+    CF_W = 2.965
+    CF_L = 2.965
+    SWITCH_W = 2.4
+    SWITCH_L = 0.15
+    DUMMY_W = 1.14
+    DUMMY_L = 0.19
     INV_NW = 0.42
+    INV_NL = 0.15
     INV_PW = 0.84
-    INV_L = 0.15
+    INV_PL = 0.22
 
     sheet = Sheet("feedback")
     w_tap = TAP_WIDTH
 
-    # five columns shared by both rows: out, rst, inn, rst_b, inn in the nfet row and
-    # inn, rst, inn, rst_b, out in the pfet row, so rst and rst_b run either side of inn
-    pitch = 0.7
-    x_a = 0.0
-    x_g1, x_b, x_g2, x_c = (x_a + pitch * index for index in range(1, 5))
-    left_end, right_end = x_a - 0.145, x_c + 0.145
+    # switch and dummy on one diffusion, out | rst | inn | rst_b | inn, with x = 0 on the
+    # shared inn column and the inner edges of both gates 0.165 um from it
+    inner = 0.165
+    end = 0.265
+    rst_x = -inner - SWITCH_L / 2
+    rst_b_x = inner + DUMMY_L / 2
+    out_left = -inner - SWITCH_L - end
+    far_right = inner + DUMMY_L + end
+    out_x = out_left + 0.125
+    far_x = far_right - 0.125
 
-    def column_gates(y0, heights, length, above, pc_y):
-        for x, height in zip((x_g1, x_g2), heights):
-            low, high = (y0 - 0.13, y0 + height + 0.13) if not above else (y0 - height - 0.13, y0 + 0.13)
-            sheet.rect("poly", x - length / 2, min(low, pc_y), x + length / 2, max(high, pc_y))
-            sheet.poly_contact(x, pc_y)
+    # the inn columns are kept to the least diffusion the rules allow, since their junction
+    # leakage at 105 C ramps the output. Above the dummy the shared column is only 0.25 um wide,
+    # too narrow for contacts, so the switch drain there is fed along the diffusion.
+    sheet.rect("diff", out_left, 0, -inner + 0.25, SWITCH_W)
+    sheet.rect("diff", -inner, 0, far_right, DUMMY_W)
+    sheet.lvtn.insert(sheet.box(out_left - 0.18, -0.18, far_right + 0.18, SWITCH_W + 0.18).to_itype(sheet.layout.dbu))
+    sheet.contact_column(out_x, 0, SWITCH_W, metal=False)
+    sheet.contact_column(0, 0, DUMMY_W)
+    sheet.contact_column(far_x, DUMMY_W - 0.29, DUMMY_W)
 
-    # nfets, bottom aligned: the switch on the left, its dummy on the right
-    n_pc = -0.4
-    step = x_b + 0.2
-    sheet.rect("diff", left_end, 0, step, NSW_W)
-    sheet.rect("diff", step, 0, right_end, NDUM_W)
-    column_gates(0, (NSW_W, NDUM_W), NSW_L, False, n_pc)
-    sheet.contact_column(x_a, 0, NSW_W, metal=False)
-    sheet.contact_column(x_b, 0, NSW_W, metal=False)
-    sheet.contact_column(x_c, 0, NDUM_W, metal=False)
-    strap = NDUM_W + 0.2
-    sheet.rect("li", x_b - 0.085, strap, x_c + 0.085, strap + 0.17)
-    sheet.rect("li", x_c - 0.085, NDUM_W / 2, x_c + 0.085, strap + 0.17)
-    sheet.rect("lvtn", left_end - 0.2, n_pc - 0.2, right_end + 0.2, NSW_W + 0.2)
+    # gates, their contacts mirrored about the inn column
+    head_x, head_y = 0.325, -0.4
+    sheet.rect("poly", rst_x - SWITCH_L / 2, head_y, rst_x + SWITCH_L / 2, SWITCH_W + 0.13)
+    sheet.rect("poly", rst_b_x - DUMMY_L / 2, head_y, rst_b_x + DUMMY_L / 2, DUMMY_W + 0.13)
+    for x in (-head_x, head_x):
+        sheet.poly_contact(x, head_y)
+        sheet.via1(x, head_y)
 
-    # p-tap ring round the nfets and the inverter's nfet
-    inverter_right = left_end - 0.2 - 0.6
-    inverter_left = inverter_right - 2 * 0.85 - INV_L
-    feed_b = n_pc - 0.6
-    ring_left = inverter_left - 0.45 - w_tap
-    ring_right = right_end + 0.45 + w_tap
-    p_bottom = feed_b - 0.16 - 0.2 - w_tap
-    p_top = max(NSW_W, NDUM_W) + 0.45 + w_tap
+    # inn strap well above the dummy's poly end, out of the p-tap ring on met2.
+    # The far inn column and the strap couple to rst_b alone. The li up the switch drain to the
+    # end of its gate makes up for them on rst, and the strap height trims the rest: 0.1 um of
+    # height moves about 1 aF between the two.
+    strap_y = DUMMY_W + 1.2
+    riser_x = 0.8
+    sheet.rect("li", -0.085, DUMMY_W / 2, 0.085, SWITCH_W + 0.13)
+    for x in (0, far_x):
+        sheet.rect("m1", x - 0.115, DUMMY_W - 0.2, x + 0.115, strap_y + 0.16)
+    sheet.rect("m1", -0.115, strap_y - 0.16, riser_x, strap_y + 0.16)
+    sheet.via1(riser_x, strap_y)
+
+    # inverter below, gates on the rst line at the left, drains on the rst_b line at the right
+    nfet_top = head_y - 0.55
+    nfet = sheet.mos(-0.575, nfet_top - INV_NW, INV_NW, INV_NL, sd=0.5)
+    _, n_gate_y = sheet.gate_contact(nfet, 0, above=False, offset=0.4)
+
+    ring_left = out_left - 0.45 - w_tap
+    ring_right = 1.2 + w_tap
+    p_bottom = n_gate_y - 0.5 - w_tap
+    p_top = SWITCH_W + 0.45 + w_tap
     sheet.tap_ring("p", ring_left, p_bottom, ring_right, p_top)
 
-    # pfets, top aligned: the dummy on the left, the switch on the right
-    n_bottom = p_top + 0.6
-    p_low = n_bottom + w_tap + 0.45
-    p_high = p_low + max(PSW_W, PDUM_W)
-    p_pc = p_high + 0.4
-    step = x_b - 0.2
-    sheet.rect("diff", left_end, p_high - PDUM_W, step, p_high)
-    sheet.rect("diff", step, p_high - PSW_W, right_end, p_high)
-    column_gates(p_high, (PDUM_W, PSW_W), PSW_L, True, p_pc)
-    sheet.contact_column(x_a, p_high - PDUM_W, p_high, metal=False)
-    sheet.contact_column(x_b, p_high - PSW_W, p_high, metal=False)
-    sheet.contact_column(x_c, p_high - PSW_W, p_high, metal=False)
-    strap = p_high - PDUM_W - 0.37
-    sheet.rect("li", x_a - 0.085, strap, x_b + 0.085, strap + 0.17)
-    sheet.rect("li", x_a - 0.085, strap, x_a + 0.085, p_high - PDUM_W / 2)
-    sheet.rect("lvtn", left_end - 0.2, p_high - max(PSW_W, PDUM_W) - 0.2, right_end + 0.2, p_pc + 0.2)
-    n_top = p_pc + 0.165 + 0.3 + w_tap
+    n_top = p_bottom - 0.6
+    p_gate_y = n_top - w_tap - 0.48
+    pfet = sheet.mos(-INV_PL / 2 - 0.43, p_gate_y - 0.4 - INV_PW, INV_PW, INV_PL, sd=0.43)
+    sheet.gate_contact(pfet, 0, above=True, offset=0.4)
+    n_bottom = pfet.y0 - 0.45 - w_tap
     sheet.tap_ring("n", ring_left, n_bottom, ring_right, n_top)
 
-    # rst, inn and rst_b up over both rows
-    rst_b_y = feed_b
-    sheet.rect("m2", x_g1 - 0.16, n_pc - 0.16, x_g1 + 0.16, p_pc + 0.16)
-    sheet.rect("m2", x_g2 - 0.16, rst_b_y - 0.16, x_g2 + 0.16, p_pc + 0.16)
-    for x in (x_g1, x_g2):
-        sheet.via1(x, n_pc)
-        sheet.via1(x, p_pc)
-    sheet.via1(x_g2, rst_b_y)
-    inn_y = n_top + 0.6
-    for y in (NSW_W - 0.3, p_high - PSW_W + 0.3):
-        sheet.mcon(x_b, y)
-        sheet.via1(x_b, y)
-    sheet.rect("m2", x_b - 0.16, NSW_W - 0.46, x_b + 0.16, inn_y)
+    for device, gate_y in ((nfet, n_gate_y), (pfet, p_gate_y)):
+        source, drain = device.sd
+        middle = (device.y0 + device.y1) / 2
+        sheet.rect("li", ring_left + w_tap / 2, middle - 0.085, source, middle + 0.085)
+        sheet.rect("m1", -head_x, gate_y - 0.145, 0, gate_y + 0.145)
+        sheet.via1(-head_x, gate_y)
+        sheet.via1(drain, middle)
+    sheet.rect("m2", -head_x - 0.16, p_gate_y, -head_x + 0.16, head_y)
+    sheet.rect("m2", head_x - 0.16, (pfet.y0 + pfet.y1) / 2, head_x + 0.16, head_y)
+    sheet.label("m2", -head_x, (n_gate_y + head_y) / 2, "rst")
 
-    # out on met3 from both rows into the capacitor's bottom plate
-    cap_bottom = inn_y + 0.25 + 1.4
-    plate = (x_b - CF_W / 2 - 0.14, cap_bottom - 0.14, x_b + CF_W / 2 + 0.14, cap_bottom + CF_L + 0.14)
-    # out's vias sit at the far ends of its columns from inn's
-    for x, y in ((x_a, 0.3), (x_c, p_high - 0.3)):
-        sheet.mcon(x, y)
-        sheet.via1(x, y)
-        sheet.via2(x, y)
-        sheet.rect("m3", x - 0.2, y, x + 0.2, plate[1] + 0.2)
+    # out from the middle of its column to the capacitor's bottom plate on met3.
+    # The column has no met1, which would add 0.1 fF from inn to out.
+    stack_y = p_top + 0.45
+    cap_bottom = stack_y + 0.25 + 1.4
+    cap_left = snap((ring_left + ring_right - CF_W) / 2)
+    plate = (cap_left - 0.14, cap_bottom - 0.14, cap_left + CF_W + 0.14, cap_bottom + CF_L + 0.14)
+    out_y = SWITCH_W / 2
+    sheet.mcon(out_x, out_y)
+    sheet.via1(out_x, out_y)
+    sheet.via2(out_x, out_y)
+    sheet.rect("m3", out_x - 0.25, out_y, out_x + 0.1, plate[1] + 0.2)
     sheet.rect("m3", *plate)
-    sheet.label("m3", x_a, (inn_y + plate[1]) / 2, "out")
+    sheet.label("m3", out_x, (p_top + plate[1]) / 2, "out")
 
-    # feedback capacitor, top plate on inn through met4
+    # inn riser between vss shields, then met4 to two vias on the top plate
+    sheet.rect("m2", riser_x - 0.16, strap_y, riser_x + 0.16, stack_y)
+    sheet.via2(riser_x, stack_y)
+    sheet.via3(riser_x, stack_y)
+    for x in (0.2, ring_right - w_tap / 2):
+        sheet.rect("m2", x - 0.07, strap_y + 0.3, x + 0.07, stack_y + 0.25)
+        sheet.via1(x, p_top - w_tap / 2)
     # a full met4 plate over capm added about 0.7 fF from inn to out in Magic's extraction,
     # so the top plate is contacted by two vias at its near edge instead
-    sheet.rect("capm", x_b - CF_W / 2, cap_bottom, x_b + CF_W / 2, cap_bottom + CF_L)
-    for x in (x_b - 0.2, x_b + 0.2):
+    sheet.rect("capm", cap_left, cap_bottom, cap_left + CF_W, cap_bottom + CF_L)
+    for x in (riser_x - 0.2, riser_x + 0.2):
         sheet.square("via3", x, cap_bottom + 0.34, 0.2)
-    sheet.via2(x_b, inn_y)
-    sheet.via3(x_b, inn_y)
-    sheet.rect("m4", x_b - 0.365, inn_y - 0.25, x_b + 0.365, cap_bottom + 0.505)
-    sheet.label("m4", x_b, inn_y, "inn")
-
-    # gate driver: rst in, rst_b out, left of the switch behind a grounded shield
-    inverter = sheet.mos(inverter_left, 0, INV_NW, INV_L, sd=0.85)
-    drain, gate, source = inverter.sd[0], inverter.gates[0], inverter.sd[1]
-    sheet.gate_contact(inverter, 0, above=False, offset=-n_pc)
-    sheet.rect("li", source - 0.085, p_bottom + 0.2, source + 0.085, INV_NW / 2)
-    pfet = sheet.mos(inverter_left, n_bottom + w_tap + 0.7, INV_PW, INV_L, sd=0.85)
-    pfet_pc = pfet.y0 - 0.4
-    sheet.gate_contact(pfet, 0, above=False, offset=0.4)
-    sheet.rect("li", source - 0.085, pfet.y1 - 0.2, source + 0.085, n_top - 0.2)
-
-    sheet.rect("m1", gate, n_pc - 0.145, x_g1, n_pc + 0.145)
-    sheet.label("m1", (gate + x_a) / 2, n_pc, "rst")
-    sheet.via1(gate, n_pc)
-    sheet.via1(gate, pfet_pc)
-    sheet.rect("m2", gate - 0.16, n_pc, gate + 0.16, pfet_pc)
-    sheet.via1(drain, INV_NW / 2)
-    sheet.via1(drain, (pfet.y0 + pfet.y1) / 2)
-    sheet.rect("m2", drain - 0.16, INV_NW / 2, drain + 0.16, (pfet.y0 + pfet.y1) / 2)
-    sheet.rect("m1", drain - 0.115, rst_b_y, drain + 0.115, INV_NW / 2)
-    sheet.rect("m1", drain - 0.16, rst_b_y - 0.16, x_g2 + 0.16, rst_b_y + 0.16)
-
-    shield = x_a - 1.1
-    sheet.rect("m2", shield - 0.16, p_bottom + w_tap / 2, shield + 0.16, n_top - w_tap / 2)
-    sheet.via1(shield, p_bottom + w_tap / 2)
-    sheet.via1(shield, p_top - w_tap / 2)
+    sheet.rect("m4", riser_x - 0.365, stack_y - 0.25, riser_x + 0.365, cap_bottom + 0.505)
+    sheet.label("m4", riser_x, stack_y, "inn")
 
     sheet.label("m1", ring_left + w_tap / 2, (p_bottom + p_top) / 2, "vss")
     sheet.label("m1", ring_left + w_tap / 2, (n_bottom + n_top) / 2, "vdd")
