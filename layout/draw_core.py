@@ -10,7 +10,7 @@ LAYERS = {
     "poly": (66, 20), "npc": (95, 20), "licon": (66, 44), "li": (67, 20),
     "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
-    "capm": (89, 44), "polyshort": (66, 15),
+    "capm": (89, 44), "polyshort": (66, 15), "dnwell": (64, 18),
 }
 TEXTS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
@@ -430,8 +430,8 @@ def draw_feedback():
     CF_L = 2.965
     SWITCH_W = 2.4
     SWITCH_L = 0.15
-    DUMMY_W = 1.14
-    DUMMY_L = 0.19
+    DUMMY_W = 1.03
+    DUMMY_L = 0.22
     INV_NW = 0.42
     INV_NL = 0.15
     INV_PW = 0.84
@@ -463,7 +463,7 @@ def draw_feedback():
 
     # gates, their contacts mirrored about the inn column
     head_x, head_y = 0.325, -0.4
-    sheet.rect("poly", rst_x - SWITCH_L / 2, head_y, rst_x + SWITCH_L / 2, SWITCH_W + 0.13)
+    sheet.rect("poly", rst_x - SWITCH_L / 2, head_y, rst_x + SWITCH_L / 2, SWITCH_W + 0.25)
     sheet.rect("poly", rst_b_x - DUMMY_L / 2, head_y, rst_b_x + DUMMY_L / 2, DUMMY_W + 0.13)
     for x in (-head_x, head_x):
         sheet.poly_contact(x, head_y)
@@ -471,48 +471,80 @@ def draw_feedback():
 
     # inn strap well above the dummy's poly end, out of the p-tap ring on met2.
     # The far inn column and the strap couple to rst_b alone. The li up the switch drain to the
-    # end of its gate makes up for them on rst, and the strap height trims the rest: 0.1 um of
-    # height moves about 1 aF between the two.
-    strap_y = DUMMY_W + 1.2
+    # end of its gate and a met1 flap over the gate's upper part, clear of the out via, make up
+    # for them on rst, and the strap height trims the rest: 0.1 um of height moves about 1 aF
+    # between the two. The switch's poly runs on 0.25 um past its diffusion under the flap, so
+    # that rst carries 2.7 aF more than rst_b (47.2 and 44.5 aF extracted). That centres the
+    # release charge over the four corners (-1.06 to +1.11 mV, reset_switch bench in core.toml).
+    strap_y = DUMMY_W + 1.5
     riser_x = 0.8
-    sheet.rect("li", -0.085, DUMMY_W / 2, 0.085, SWITCH_W + 0.13)
+    sheet.rect("li", -0.085, DUMMY_W / 2, 0.085, SWITCH_W + 0.25)
     for x in (0, far_x):
         sheet.rect("m1", x - 0.115, DUMMY_W - 0.2, x + 0.115, strap_y + 0.16)
+    sheet.rect("m1", rst_x - SWITCH_L / 2, 1.5, 0, SWITCH_W + 0.29)
     sheet.rect("m1", -0.115, strap_y - 0.16, riser_x, strap_y + 0.16)
     sheet.via1(riser_x, strap_y)
 
-    # inverter below, gates on the rst line at the left, drains on the rst_b line at the right
-    nfet_top = head_y - 0.55
-    nfet = sheet.mos(-0.575, nfet_top - INV_NW, INV_NW, INV_NL, sd=0.5)
-    _, n_gate_y = sheet.gate_contact(nfet, 0, above=False, offset=0.4)
-
+    # The switch and its dummy sit in a p-well of their own, tied to vref by a p-tap ring.
+    # The summing node's n+ junctions then see no bias, and their leakage at 105 C no longer
+    # ramps the output.
     ring_left = out_left - 0.45 - w_tap
     ring_right = 1.2 + w_tap
-    p_bottom = n_gate_y - 0.5 - w_tap
+    p_bottom = head_y - 0.75 - w_tap
     p_top = SWITCH_W + 0.45 + w_tap
     sheet.tap_ring("p", ring_left, p_bottom, ring_right, p_top)
 
-    n_top = p_bottom - 0.6
-    p_gate_y = n_top - w_tap - 0.48
-    pfet = sheet.mos(-INV_PL / 2 - 0.43, p_gate_y - 0.4 - INV_PW, INV_PW, INV_PL, sd=0.43)
-    sheet.gate_contact(pfet, 0, above=True, offset=0.4)
-    n_bottom = pfet.y0 - 0.45 - w_tap
-    sheet.tap_ring("n", ring_left, n_bottom, ring_right, n_top)
+    # deep n-well under the p-well, closed by an n-well ring on vdd: the ring reaches 0.4 um
+    # beyond the deep n-well and 1.03 um inside it, and keeps 0.4 um from the p-taps
+    hole = (ring_left - 0.4, p_bottom - 0.4, ring_right + 0.4, p_top + 0.4)
+    deep = (hole[0] - 1.03, hole[1] - 1.03, hole[2] + 1.03, hole[3] + 1.03)
+    # the inverter's pfet sits in the ring's lower side, with the n-tap below it
+    pfet = sheet.mos(-INV_PL / 2 - 0.43, hole[1] - 0.45 - INV_PW, INV_PW, INV_PL, sd=0.43)
+    sheet.area("p", pfet.x0 - 0.125, pfet.y0 - 0.125, pfet.x1 + 0.125, pfet.y1 + 0.125)
+    _, p_gate_y = sheet.gate_contact(pfet, 0, above=False, offset=0.4)
+    n_tap_bottom = p_gate_y - 0.165 - 0.3 - w_tap
+    well = (deep[0] - 0.4, n_tap_bottom - 0.3, deep[2] + 0.4, deep[3] + 0.4)
+    # the deep n-well reaches down past the pfet, since p+ diffusion may not straddle its edge
+    deep = (deep[0], pfet.y0 - 0.3, deep[2], deep[3])
+    sheet.rect("dnwell", *deep)
+    sheet.rect("nwell", well[0], well[1], well[2], hole[1])
+    sheet.rect("nwell", well[0], hole[3], well[2], well[3])
+    sheet.rect("nwell", well[0], hole[1], hole[0], hole[3])
+    sheet.rect("nwell", hole[2], hole[1], well[2], hole[3])
+    n_ring = (well[0] + 0.3, n_tap_bottom, well[2] - 0.3, well[3] - 0.3)
+    sheet.tap_strip("n", n_ring[0], n_ring[1], n_ring[2], n_ring[1] + w_tap)
+    sheet.tap_strip("n", n_ring[0], n_ring[3] - w_tap, n_ring[2], n_ring[3])
+    sheet.tap_strip("n", n_ring[0], n_ring[1], n_ring[0] + w_tap, n_ring[3], skip=w_tap + 0.1)
+    sheet.tap_strip("n", n_ring[2] - w_tap, n_ring[1], n_ring[2], n_ring[3], skip=w_tap + 0.1)
 
-    for device, gate_y in ((nfet, n_gate_y), (pfet, p_gate_y)):
+    # the inverter's nfet below the n-well, on the substrate
+    nfet = sheet.mos(-0.575, well[1] - 0.4 - INV_NW, INV_NW, INV_NL, sd=0.5)
+    sheet.area("n", nfet.x0 - 0.125, nfet.y0 - 0.125, nfet.x1 + 0.125, nfet.y1 + 0.125)
+    _, n_gate_y = sheet.gate_contact(nfet, 0, above=False, offset=0.4)
+
+    # substrate p-tap ring on vss round the whole block
+    outer = (well[0] - 0.4 - w_tap, n_gate_y - 0.165 - 0.3 - w_tap, well[2] + 0.4 + w_tap, well[3] + 0.4 + w_tap)
+    sheet.tap_strip("p", outer[0], outer[1], outer[2], outer[1] + w_tap)
+    sheet.tap_strip("p", outer[0], outer[3] - w_tap, outer[2], outer[3])
+    sheet.tap_strip("p", outer[0], outer[1], outer[0] + w_tap, outer[3], skip=w_tap + 0.1)
+    sheet.tap_strip("p", outer[2] - w_tap, outer[1], outer[2], outer[3], skip=w_tap + 0.1)
+
+    # sources to their rings: the nfet's to the vss ring, the pfet's to the vdd ring
+    for device, gate_y, rail in ((nfet, n_gate_y, outer[0]), (pfet, p_gate_y, n_ring[0])):
         source, drain = device.sd
         middle = (device.y0 + device.y1) / 2
-        sheet.rect("li", ring_left + w_tap / 2, middle - 0.085, source, middle + 0.085)
+        sheet.rect("li", rail + w_tap / 2, middle - 0.085, source, middle + 0.085)
         sheet.rect("m1", -head_x, gate_y - 0.145, 0, gate_y + 0.145)
         sheet.via1(-head_x, gate_y)
         sheet.via1(drain, middle)
-    sheet.rect("m2", -head_x - 0.16, p_gate_y, -head_x + 0.16, head_y)
-    sheet.rect("m2", head_x - 0.16, (pfet.y0 + pfet.y1) / 2, head_x + 0.16, head_y)
-    sheet.label("m2", -head_x, (n_gate_y + head_y) / 2, "rst")
+    # rst up the left line from the nfet's gate, rst_b up the right one from the nfet's drain
+    sheet.rect("m2", -head_x - 0.16, n_gate_y, -head_x + 0.16, head_y)
+    sheet.rect("m2", head_x - 0.16, (nfet.y0 + nfet.y1) / 2, head_x + 0.16, head_y)
+    sheet.label("m2", -head_x, (n_gate_y + p_gate_y) / 2, "rst")
 
     # out from the middle of its column to the capacitor's bottom plate on met3.
     # The column has no met1, which would add 0.1 fF from inn to out.
-    stack_y = p_top + 0.45
+    stack_y = outer[3] + 0.45
     cap_bottom = stack_y + 0.25 + 1.4
     cap_left = snap((ring_left + ring_right - CF_W) / 2)
     plate = (cap_left - 0.14, cap_bottom - 0.14, cap_left + CF_W + 0.14, cap_bottom + CF_L + 0.14)
@@ -524,13 +556,13 @@ def draw_feedback():
     sheet.rect("m3", *plate)
     sheet.label("m3", out_x, (p_top + plate[1]) / 2, "out")
 
-    # inn riser between vss shields, then met4 to two vias on the top plate
+    # inn riser between vss shields, tied to the substrate ring, then met4 to two vias on the top plate
     sheet.rect("m2", riser_x - 0.16, strap_y, riser_x + 0.16, stack_y)
     sheet.via2(riser_x, stack_y)
     sheet.via3(riser_x, stack_y)
     for x in (0.2, ring_right - w_tap / 2):
         sheet.rect("m2", x - 0.07, strap_y + 0.3, x + 0.07, stack_y + 0.25)
-        sheet.via1(x, p_top - w_tap / 2)
+        sheet.via1(x, outer[3] - w_tap / 2)
     # a full met4 plate over capm added about 0.7 fF from inn to out in Magic's extraction,
     # so the top plate is contacted by two vias at its near edge instead
     sheet.rect("capm", cap_left, cap_bottom, cap_left + CF_W, cap_bottom + CF_L)
@@ -539,8 +571,9 @@ def draw_feedback():
     sheet.rect("m4", riser_x - 0.365, stack_y - 0.25, riser_x + 0.365, cap_bottom + 0.505)
     sheet.label("m4", riser_x, stack_y, "inn")
 
-    sheet.label("m1", ring_left + w_tap / 2, (p_bottom + p_top) / 2, "vss")
-    sheet.label("m1", ring_left + w_tap / 2, (n_bottom + n_top) / 2, "vdd")
+    sheet.label("m1", ring_left + w_tap / 2, (p_bottom + p_top) / 2, "vref")
+    sheet.label("m1", n_ring[0] + w_tap / 2, (n_ring[1] + n_ring[3]) / 2, "vdd")
+    sheet.label("m1", outer[0] + w_tap / 2, (outer[1] + outer[3]) / 2, "vss")
     return sheet
 
 
