@@ -29,10 +29,17 @@ GROUPS = [
 ]
 
 
+# a drawn OTA is simulated from its extraction, whose devices are numbered (x0, x1, ...),
+# so its noise is one group with no split by device
+EXTRACTED_OTA = re.compile(r"^xota\.x\d+(\.|$)")
+
+
 def group_of(path):
     inner = path.split(".", 1)[1] if path.startswith("xdut.") else None
     if inner is None:
         return "bench"
+    if EXTRACTED_OTA.match(inner):
+        return "ota"
     for group, prefixes in GROUPS:
         if inner.startswith(prefixes):
             return group
