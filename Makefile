@@ -46,47 +46,41 @@ channel: setup rtl
 	signoff sim signoff/jalcar.toml channel --corner tt
 	PYTHONPATH=. python3 doc/plot_channel.py $(CHANNEL_RUN)/channel.dat doc/channel_tt.png
 
-# every check of the sign-off, then what is still open
+# every check of the sign-off on both configurations, then what is still open
 .PHONY: test
-test: rtl unit review
+test: rtl layout unit review
+	signoff run signoff/core.toml
 	signoff run signoff/jalcar.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# block benches of the design review, which no locked row uses
+# block benches of the design review, which no locked row uses, four runs at a time
 REVIEW_BENCHES := comparator reset_switch sample_switch reset_noise
 CORNERS := tt ss_cold ss_hot ff_cold
+REVIEW_RUNS := $(foreach bench,$(REVIEW_BENCHES),$(foreach corner,$(CORNERS),$(bench)-$(corner)))
 
 .PHONY: review
-review:
+review: rtl layout
 	@mkdir -p build/review
-	@for bench in $(REVIEW_BENCHES); do \
-		for corner in $(CORNERS); do \
-			log=build/review/$$bench-$$corner.log; \
-			signoff sim signoff/jalcar.toml $$bench --corner $$corner --out build/review/$$bench-$$corner > $$log 2>&1 \
-				|| { cat $$log; exit 1; }; \
-			head -1 $$log; \
-		done; \
-	done
+	@printf '%s\n' $(REVIEW_RUNS) | xargs -P 4 -I RUN sh -c '\
+		bench=$${1%-*}; corner=$${1##*-}; log=build/review/$$1.log; \
+		signoff sim signoff/jalcar.toml $$bench --corner $$corner --out build/review/$$1 > $$log 2>&1 \
+			|| { cat $$log; exit 255; }' _ RUN
+	@for run in $(REVIEW_RUNS); do head -1 build/review/$$run.log; done
 
 # crossings of the specification's ranges, run once outside CI and recorded in doc/crossings.rst
 CROSSING_CORNERS := ff_hot_low ss_hot_low ff_cold_high
 CROSSING_BENCHES := stability noise startup transfer comparator reset_switch sample_switch
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),crossings:$(bench):$(corner)) \
+	core_crossings:core_trim_dac:$(corner)) crossings:full_well:ss_hot_low
 
 .PHONY: crossings
 crossings: rtl layout
 	@mkdir -p build/crossings
-	@for corner in $(CROSSING_CORNERS); do \
-		for bench in $(CROSSING_BENCHES); do \
-			log=build/crossings/$$bench-$$corner.log; \
-			signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
-				--out build/crossings/$$bench-$$corner > $$log 2>&1 || { cat $$log; exit 1; }; \
-			grep -v "^row\|^Not a sign-off" $$log; \
-		done; \
-		log=build/crossings/core-$$corner.log; \
-		signoff sim crossings/core_crossings.toml core_trim_dac --corner $$corner --samples 0 \
-			--out build/crossings/core-$$corner > $$log 2>&1 || { cat $$log; exit 1; }; \
-		grep -v "^row\|^Not a sign-off" $$log; \
-	done
-	signoff sim crossings/crossings.toml full_well --corner ss_hot_low --samples 0 \
-		--out build/crossings/full_well-ss_hot_low | grep -v "^Not a sign-off"
+	@printf '%s\n' $(CROSSING_RUNS) | xargs -P 4 -I RUN sh -c '\
+		config=$${1%%:*}; rest=$${1#*:}; bench=$${rest%%:*}; corner=$${rest#*:}; \
+		log=build/crossings/$$bench-$$corner.log; \
+		signoff sim crossings/$$config.toml $$bench --corner $$corner --samples 0 \
+			--out build/crossings/$$bench-$$corner > $$log 2>&1 || { cat $$log; exit 255; }' _ RUN
+	@for run in $(CROSSING_RUNS); do rest=$${run#*:}; bench=$${rest%%:*}; corner=$${rest#*:}; \
+		grep -v "^Not a sign-off" build/crossings/$$bench-$$corner.log; done

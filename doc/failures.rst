@@ -56,9 +56,41 @@ The first OTA gave 2.58% of INL at ss_hot (linearity bench, signoff run) against
 
 A per-device split of the kept design's noise at ff_cold and 105 C (ngspice noise1 densities, integrated from 1 kHz to 1 GHz, a .noise estimate) gives the input pair 32%, the folding sources 23%, the OTA's mirror sinks 19% (13% of it flicker, from their 3 um length), the trim DAC's sinks 11% and the tail reference 6% of the noise power. The load capacitance alone therefore cannot close the row. Longer mirror sinks and DAC sinks at a lower gm/Id are the next steps, both against the reset phase margin.
 
-The INL and noise rows stay open in signoff/pending with the figures of the kept design. The remaining routes are a temperature-tracking replica bias for the cascodes, which would give the sources only their saturation voltage, and a gain-boosted cascode.
+The INL and noise rows stayed open with the figures of the kept design until the OTA was reworked along the remaining routes. The pair went to 48/0.5 with four fingers, since the trim nulls its offset and a smaller gate takes capacitance off the summing node; input cascodes hold its drains; the output's nfet cascode is gain-boosted; the folding sources are 218/1.75 and the mirror sinks 1.5/4; and the trim DAC became 31 separate 0.5/13 units of 0.25 uA on a gate bias of their own, which lowers both their gm/Id and the current taken from the folding sources. In the last whole run (``signoff run signoff/jalcar.toml``, extracted ota, trim_dac and feedback in the schematic channel) INL is 0.068% at worst (ff_cold) and the noise 0.836 mV at ff_cold and 105 C (a .noise estimate), with 216 to 217 uW, reset margins of 63 degrees or more and a row time of 1.64 us or less.
 
 Tail current and the supply at ss_cold
 --------------------------------------
 
 The startup bench with the 100 us ramp gave 3.2 us (first OTA) and 2.5 us (wider OTA) at ss_cold against 2 us, so the tail current still moved by more than 1% after supply valid. The tail reference shared one pfet branch with the nfet cascode-bias stack, which sits at 1.42 V at ss_cold and left that pfet 0.2 V, in triode, so the tail followed the supply. The tail reference now has its own 5 uA pfet branch, and a replica diode sits under the cascode-bias stack. The tail settles before supply valid on the slow ramp at every corner, and 0.65 us after it on the fast ramp at tt.
+
+Comparator kickback against the follower's gate
+-----------------------------------------------
+
+With the search in reset and the 80 um2 follower, the calibration bench at ss_cold ended 5.3 mV below vref. A trace of the five trials showed code 14 decided as above ref_hold while the hold sat 3.05 mV below it. The comparator's common-mode kickback lands on both hold capacitors, but the hold also carries the follower's gate, so the same charge moves it less than ref_hold. Moving the follower to ref_hold in a scratch copy turned the error round (code 17 kept at +3.2 mV). bus_buffer now carries a second 80/1 gate on ref_hold with drain, source and body on the bus, and the same trace at ss_cold ends at code 15, 1.0 mV below ref_hold, with an offset of -1.1 mV.
+
+Held level drift at 105 C
+-------------------------
+
+The transfer bench at ss_hot gave a drift of 0.49 mV/us on the held level (schematic). Runs of the same deck with the junction areas and perimeters of one group at a time set to zero gave 0.016 mV/us without the reset nfet and its dummy, 0.38 mV/us without the bench pixel's access switch, and 0.55 mV/us without the reset pfet and its dummy. The summing node's n+ junctions to the substrate leak about 10 pA at 105 C (the kit's lvt nfet has js of 2.75e-3 A/m2 and jsws of 6e-10 A/m at 25 C), and the reset nfet's drain and both sides of its dummy carried 1.39 um2 and 11.3 um of it. Perimeter and area each give about half. Sharing the inn diffusion between the switch and its dummy, as the drawn feedback block does, cut it to 0.35 mV/us in a schematic run with the shared strip's areas.
+
+The fix is the drawn one: the reset nfet and its dummy sit in a p-well of their own over deep n-well, tied to vref, so the summing node's junctions see no bias. In the transfer bench at ss_hot the drift fell from 0.79 mV/us with the body on vss (row time on the bus 2.25 us, over the 2 us row) to 0.16 mV/us with the body on vref (schematic feedback, 2 pF holds). In the last whole run with the extracted core it is 0.18 mV/us at ss_hot and 0.05 to 0.08 mV/us at the other corners.
+
+Reset phase margin with the extracted OTA
+-----------------------------------------
+
+With the drawn OTA extracted into the channel, the stability bench gave 59.4 degrees of reset margin at ff_cold against 60, with 2 pF holds. The drawn output node carries more capacitance than the schematic estimate and the reset loop's second pole came down. Both hold capacitors went to 2.4 pF (MIM 34.5 um square), which gave 63.1 degrees. It costs row time: 1.38 to 1.64 us on the bus at ss_hot (transfer bench).
+
+Release charge and the kit's driver cells
+-----------------------------------------
+
+The reset switch's charge depends on the rst edge, which a kit buf_2 drives. With that cell simulated from its extracted layout instead of its schematic, the reset_switch bench moved by about 0.9 mV at ff_cold. The kit cells in the channel (buf_2, buf_4, dlygate4sd3_1, inv_2) are therefore simulated from their layout with wire capacitance, as [[cell]] entries of signoff/jalcar.toml. The same bench also gave wrong release charges with ngspice's default chgtol, so signoff/core.toml sets the same solver options as the channel configuration.
+
+Release charge after the deep n-well redraw
+-------------------------------------------
+
+The first drawing of the feedback block with its own p-well extracted to 32.9 aF from rst to inn and 45.7 aF from rst_b, because the re-centred dummy (1.03/0.22) changed the wiring round the inn column. The reset_switch bench (``signoff sim signoff/core.toml reset_switch``, extracted feedback) gave -1.29 mV at ss_cold, outside the +/-1.2 mV budget, and +0.72 mV at ff_cold. The dummy's size moves the centre and the spread together: 0.005 um less width moved ss_cold by +0.28 and ff_cold by +0.66 mV, 0.005 um less length by +0.60 and +1.78 mV, so it cannot centre the charge on its own. Wiring coupling adds nearly the same charge at every corner. A met1 flap over the switch gate's upper end, with that gate's poly running 0.25 um past the diffusion, and the inn strap 0.3 um higher give 47.2 aF on rst and 44.5 aF on rst_b. The release charge is then -1.06 mV at ss_cold, -0.58 mV at tt, -0.36 mV at ss_hot and +1.11 mV at ff_cold, all four from the same bench on the extracted block.
+
+Start-up bench and the extracted OTA
+------------------------------------
+
+The first whole run with the extracted OTA gave no start-up figure: the bench saved the current of the OTA's tail by its schematic instance name, and the extracted OTA numbers its devices. The bench now feeds the channel through a 0 V source and times the channel's whole supply current to 1% of its final value, which holds the OTA's branches and the trim DAC and bus follower mirrored from them: 0.51 us at ss_cold on the 1 us ramp in the last whole run, and before supply valid on the 100 us ramp at every corner. The noise bench's groups had the same cause: the extracted OTA's devices all fell into the ota_bias group, and they now form one group, ota.

@@ -1,6 +1,6 @@
 # Jalcar
 
-Jalcar is one column readout channel for a 256-row passive-pixel CMOS image sensor on SKY130 (sky130A, 1.8 V devices). A folded-cascode charge amplifier holds the column bitline at a virtual ground of 0.75 V and turns the charge of the selected pixel into voltage on a 20 fF feedback capacitor, 8 uV for each electron. A sample-and-hold keeps the settled level and a body-tied source follower drives it onto the 2 pF column bus. At every power-up the channel calibrates its own column offset: the amplifier is reset and released with every pixel off, a StrongARM comparator compares the held level with a second hold capacitor that samples the reference, and a 5-bit successive-approximation search in SystemVerilog sets a current trim DAC in the amplifier's folding nodes. The channel works over 1.62 to 1.98 V and -40 to 105 C.
+Jalcar is one column readout channel for a 256-row passive-pixel CMOS image sensor on SKY130 (sky130A, 1.8 V devices). A folded-cascode charge amplifier holds the column bitline at a virtual ground of 0.75 V and turns the charge of the selected pixel into voltage on a 20 fF feedback capacitor, 8 uV for each electron. A sample-and-hold keeps the settled level and a body-tied source follower drives it onto the 2 pF column bus. At every power-up the channel calibrates its own column offset: with every pixel off and the amplifier held in reset, a StrongARM comparator compares the held level with a second hold capacitor that samples the reference, and a 5-bit successive-approximation search in SystemVerilog sets a current trim DAC in the amplifier's folding nodes, three clocks a trial; the amplifier is released after the last decision. The channel works over 1.62 to 1.98 V and -40 to 105 C.
 
 ## Block diagram
 
@@ -18,37 +18,50 @@ Jalcar is one column readout channel for a 256-row passive-pixel CMOS image sens
   iref 5 uA, vref 0.75 V, clk 5 MHz and pwr_ok come from the bench.
 ```
 
-The second sample_hold on the amplifier output (the keeper) connects 2 pF whenever sample is low, so the amplifier sees the same load while a row is held. Without it a reset with the hold open leaves 43 degrees of phase margin.
+The second sample_hold on the amplifier output (the keeper) connects its 2.4 pF whenever sample is low, so the amplifier sees the same load while a row is held. Without it a reset with the hold open left 43 degrees of phase margin (schematic, 2 pF holds).
 
 | File | Contents |
 |---|---|
 | cells/ota.spice, trim_dac.spice, feedback.spice, sample_hold.spice, comparator.spice, bus_buffer.spice | the six leaf cells |
 | cells/channel.spice | the channel, its kit sky130_fd_sc_hd drivers, and channel_core with the amplifier's gate and output as pins for the loop-gain and noise benches |
 | rtl/jalcar_ctrl.sv, rtl/jalcar_ctrl_cosim.sv, rtl/jalcar_ctrl.spice | calibration sequencer and SAR, its one-vector wrapper for Verilator, and the d_cosim subcircuit with its bridges |
+| layout/draw_core.py, layout/plot_core.py | the klayout.db script that draws ota, trim_dac and feedback into build/gds/, and the one that draws their pictures in doc/ |
 | benches/ | one ngspice deck for each bench, and the bench pixel and column loads |
-| measure/ | row transfer time, INL and noise of each device group, from the records of the transfer, linearity and noise benches |
-| doc/ | design review, design failures, the channel waveform and its plot script |
+| measure/ | row transfer time and drift, INL and noise of each device group, from the records of the transfer, linearity and noise benches |
+| signoff/ | jalcar.toml (the channel) and core.toml (the drawn core), with their locked limits and the pending list |
+| crossings/ | the three crossing corners, outside CI (doc/crossings.rst) |
+| doc/ | design review, design failures, crossings, the channel waveform, the drawn leaves and the plot script |
+
+The feedback block holds Cf (a 2.965 um square cap_mim_m3_1 with 0.54 fF of drawn wiring beside it), one lvt nfet reset gate of 2.4/0.15 and a 1.03/0.22 dummy on rst_b, both in a p-well of their own tied to vref over deep n-well, and the inverter that makes rst_b. The OTA has input cascodes and a gain-boosted nfet output cascode; the trim DAC is 31 separate 0.5/13 units of 0.25 uA on a gate bias of their own, a step of 0.5 uA between fold_a and fold_b. The bus buffer carries a second 80/1 gate on ref_hold, with drain, source and body on the bus, so comparator kickback sees equal inputs.
+
+![ota](doc/ota.png) ![trim_dac](doc/trim_dac.png) ![feedback](doc/feedback.png)
 
 ## Results
 
-All figures are from schematic simulation: the last whole run of `signoff run signoff/jalcar.toml`, with 20 fixed-seed mismatch samples at tt for the offset rows, and `make offset-corners` for the same 20 samples at ss_cold, ss_hot and ff_cold. Nothing has been laid out or extracted yet. Transient runs are noiseless, so the offset figures leave out the amplifier noise that each reset release freezes on the bitline (see doc/design_review.rst).
+The figures are from the last whole run of `signoff run signoff/jalcar.toml`: the schematic channel with the drawn ota, trim_dac and feedback simulated from their extraction (wire capacitance) and the kit driver cells from their layout, 20 fixed-seed mismatch samples at each of the four corners for the offset rows and the follower's spread. Transient runs are noiseless, and the noise figure is a .noise estimate.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| conversion gain, typical | 7.6 to 8.4 uV/e | 7.80 uV/e | tt | met |
-| conversion gain, every corner | 6 to 10 uV/e | 6.57 to 9.29 uV/e | ss_hot, ff_cold | met |
-| row transfer to 1/512 of 0.5 V | 2 us | 1.80 us | ss_hot | met (1 us stretch missed) |
-| INL over 0.5 V | 0.5% | 0.63% | ss_hot | missed, pending |
-| residual offset, mean and 3 sigma | +/-10 mV | -3.7 to 6.1 mV | every corner, 20 samples each | met |
-| untrimmed offset, mean and 3 sigma | reported | -1.3 to 12.6 mV | tt | reported |
-| calibration time | 10 us | 8.30 us | every corner | met |
-| output noise at 105 C (.noise estimate) | 1 mV | 1.11 mV | ff_cold | missed, pending |
-| power at 1.8 V, 27 C | 350 uW | 234 uW | ss_cold process | met |
-| phase margin, reset | 60 deg | 68.1 deg | ff_cold | met |
-| phase margin, read | 60 deg | 101.7 deg | ff_cold | met |
-| bias start-up, 1 us and 100 us ramps | 2 us | 0.76 us | ss_hot, 1 us ramp | met |
+| conversion gain, typical | 7.6 to 8.4 uV/e | 7.94 uV/e | tt | met |
+| conversion gain, every corner | 6 to 10 uV/e | 6.72 to 9.44 uV/e | ss_cold, ff_cold | met |
+| row transfer to 1/512 of 0.5 V, on the bus | 2 us | 1.64 us | ss_hot | met (1 us stretch missed) |
+| INL over 0.5 V | 0.5% | 0.068% | ff_cold | met |
+| residual offset at the hold, mean and 3 sigma | +/-10 mV | -6.7 to 4.2 mV | ss_hot, ff_cold; every corner, 20 samples each | met |
+| untrimmed offset, mean and 3 sigma | reported | -7.1 to 5.7 mV | every corner, 20 samples each | reported |
+| calibration time | 10 us | 5.30 us | every corner | met |
+| output noise at 105 C (.noise estimate) | 1 mV | 0.836 mV | ff_cold | met (0.6 mV stretch missed) |
+| power at 1.8 V, 27 C | 350 uW | 217 uW | ss_cold process | met |
+| phase margin, reset | 60 deg | 63.1 deg | ff_cold | met |
+| phase margin, read | 60 deg | 96.0 deg | ff_cold | met |
+| bias start-up, 1 us and 100 us ramps | 2 us | 0.51 us | ss_cold, 1 us ramp | met |
+| comparator clocks with rst low during calibration (project row) | 0 | 0 | every corner | met |
+| follower spread, sigma of held level minus bus (project row) | 0.8 mV | 0.65 mV | every corner, 20 samples each | met |
 
-The unlocked figures of the same run and of `make review` (schematic) are in doc/design_review.rst. The main waveform below is from `make channel` (schematic, tt): power-up, the 10-clock bias wait, five trials, then a dark row and a full-scale row.
+The column offset at the bus is the residual at the hold and the follower's spread combined. The follower's mean shift (437 to 530 mV over the corners) is common to every column. With the two spreads added in power, mean and 3 sigma lie between -7.1 mV (ss_hot) and 4.6 mV (ff_cold), from the same 20 samples at each corner. The held level drifts by 0.05 to 0.18 mV/us after the row (transfer bench, drift_mv_per_us, the most at ss_hot).
+
+The drawn core in `signoff run signoff/core.toml` (extracted leaves): zero DRC errors and an LVS match on each leaf; OTA open-loop gain at 1.25 V out 79.5 dB at worst (ss_hot) against 74 dB; DAC steps 0.474 to 0.514 uA over all 32 codes, monotonic; feedback release charge -1.06 to +1.11 mV at the output and on-resistance 0.34 to 1.67 kOhm over the corners (reset_switch bench on the channel). The crossings of the specification's ranges were run once and are recorded in doc/crossings.rst; every figure there is inside its limit.
+
+The unlocked figures of the same run and of `make review` are in doc/design_review.rst. The main waveform below is from `make channel` (tt, with the extracted core): power-up, the bias wait, five trials in reset, the release after cal_done, then a dark row and a full-scale row.
 
 ![channel at tt](doc/channel_tt.png)
 
@@ -60,12 +73,16 @@ Run the whole channel at typical and redraw its waveform:
 
     make channel
 
-Pass the tests (the measurement code's unit tests, the review benches, the offset rows under mismatch at the other corners, then `signoff run` on every corner with the planted fault, and the pending list):
+Pass the tests (the measurement code's unit tests, the drawn core, the review benches, then `signoff run` whole on signoff/core.toml and signoff/jalcar.toml with their planted faults, and the pending list):
 
     make test
 
-Both install the Python packages of requirements.txt first. `.ci/run` also installs the system packages and calls `make test`.
+Both install the Python packages of requirements.txt first. `.ci/run` also installs the system packages and calls `make test`. `make layout` draws the core into build/gds/ (never committed), `make layout-png` redraws its pictures, and `make crossings` runs the crossing corners once.
 
 ## Verification
 
-signoff/jalcar.toml is a configuration of kind models. It includes the locked signoff/jalcar.limits.toml unchanged and names one deck for each bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_cold (1.98 V, -40 C), with high MIM and resistor models on the slow corners and low on the fast one. Transient benches use gear integration with chgtol of 1e-17, because a charge error on the summing node reaches the output divided by Cf. The transfer and linearity benches measure the gain first and rescale their pixel charge to a 0.5 V swing at each corner. The planted fault tests/faults/follower_body_to_vss.patch ties the follower's body to vss and must fail the typical conversion gain.
+signoff/jalcar.toml is a configuration of kind models. It includes the locked signoff/jalcar.limits.toml unchanged and names one deck for each bench; the drawn leaves and the kit driver cells are [[cell]] entries with their layout, so every channel bench simulates their extraction. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_cold (1.98 V, -40 C), with high MIM and resistor models on the slow corners and low on the fast one. Transient benches use gear integration with chgtol of 1e-17, because a charge error on the summing node reaches the output divided by Cf. The transfer and linearity benches measure the gain first and rescale their pixel charge to a 0.5 V swing at each corner. The start-up bench times the channel's whole supply current to 1% of its final value, which covers the OTA's bias and everything mirrored from it. The planted fault tests/faults/follower_body_to_vss.patch ties the follower's body to vss and must fail the typical conversion gain.
+
+signoff/core.toml is a configuration of kind analog for ota, trim_dac and feedback. It includes the locked signoff/core.limits.toml, runs DRC, LVS and extraction on build/gds/, and holds the project's rows on each leaf: the OTA's gain at the top of the swing (benches/core_ota.spice), the DAC's step and monotonicity (benches/core_trim_dac.spice), and the feedback block's release charge and on-resistance inside the channel (benches/reset_switch.spice). The planted fault tests/faults/reset_drain_off_inn.patch leaves the reset switch's drain off the summing node in the drawing and must fail LVS.
+
+`signoff` is the project's sign-off command; only a last line of SIGNOFF PASS is signed off. signoff/pending lists what is not met or not built yet: the Python model, the logic's bench and reset test, the OpenROAD flow, the datasheet, the faults that come with them, and the follower's deep n-well diode estimate.
