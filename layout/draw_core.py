@@ -220,13 +220,18 @@ class Sheet:
                 else:
                     self.square(cut, middle, position, 0.17)
 
-    def tap_ring(self, kind, x0, y0, x1, y1, metal="lrbt"):
-        # outer edges given; the inside becomes a device area of the other kind
+    def tap_frame(self, kind, x0, y0, x1, y1, metal="lrbt"):
+        # four tap strips with the outer edges given, and nothing inside
         w = TAP_WIDTH
         self.tap_strip(kind, x0, y0, x1, y0 + w, "b" in metal)
         self.tap_strip(kind, x0, y1 - w, x1, y1, "t" in metal)
         self.tap_strip(kind, x0, y0, x0 + w, y1, "l" in metal, skip=w + 0.1)
         self.tap_strip(kind, x1 - w, y0, x1, y1, "r" in metal, skip=w + 0.1)
+
+    def tap_ring(self, kind, x0, y0, x1, y1, metal="lrbt"):
+        # outer edges given; the inside becomes a device area of the other kind
+        w = TAP_WIDTH
+        self.tap_frame(kind, x0, y0, x1, y1, metal)
         self.area("n" if kind == "p" else "p", x0 + w, y0 + w, x1 - w, y1 - w)
         if kind == "n":
             self.rect("nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
@@ -512,10 +517,7 @@ def draw_feedback():
     sheet.rect("nwell", well[0], hole[1], hole[0], hole[3])
     sheet.rect("nwell", hole[2], hole[1], well[2], hole[3])
     n_ring = (well[0] + 0.3, n_tap_bottom, well[2] - 0.3, well[3] - 0.3)
-    sheet.tap_strip("n", n_ring[0], n_ring[1], n_ring[2], n_ring[1] + w_tap)
-    sheet.tap_strip("n", n_ring[0], n_ring[3] - w_tap, n_ring[2], n_ring[3])
-    sheet.tap_strip("n", n_ring[0], n_ring[1], n_ring[0] + w_tap, n_ring[3], skip=w_tap + 0.1)
-    sheet.tap_strip("n", n_ring[2] - w_tap, n_ring[1], n_ring[2], n_ring[3], skip=w_tap + 0.1)
+    sheet.tap_frame("n", *n_ring)
 
     # the inverter's nfet below the n-well, on the substrate
     nfet = sheet.mos(-0.575, well[1] - 0.4 - INV_NW, INV_NW, INV_NL, sd=0.5)
@@ -524,10 +526,7 @@ def draw_feedback():
 
     # substrate p-tap ring on vss round the whole block
     outer = (well[0] - 0.4 - w_tap, n_gate_y - 0.165 - 0.3 - w_tap, well[2] + 0.4 + w_tap, well[3] + 0.4 + w_tap)
-    sheet.tap_strip("p", outer[0], outer[1], outer[2], outer[1] + w_tap)
-    sheet.tap_strip("p", outer[0], outer[3] - w_tap, outer[2], outer[3])
-    sheet.tap_strip("p", outer[0], outer[1], outer[0] + w_tap, outer[3], skip=w_tap + 0.1)
-    sheet.tap_strip("p", outer[2] - w_tap, outer[1], outer[2], outer[3], skip=w_tap + 0.1)
+    sheet.tap_frame("p", *outer)
 
     # sources to their rings: the nfet's to the vss ring, the pfet's to the vdd ring
     for device, gate_y, rail in ((nfet, n_gate_y, outer[0]), (pfet, p_gate_y, n_ring[0])):
