@@ -85,6 +85,11 @@ Release charge and the kit's driver cells
 
 The reset switch's charge depends on the rst edge, which a kit buf_2 drives. With that cell simulated from its extracted layout instead of its schematic, the reset_switch bench moved by about 0.9 mV at ff_cold. The kit cells in the channel (buf_2, buf_4, dlygate4sd3_1, inv_2) are therefore simulated from their layout with wire capacitance, as [[cell]] entries of signoff/jalcar.toml. The same bench also gave wrong release charges with ngspice's default chgtol, so signoff/core.toml sets the same solver options as the channel configuration.
 
+Deep n-well drawing rules
+-------------------------
+
+The first drawing of the feedback block's own p-well failed Magic's dnwell.5 rule (``signoff run signoff/core.toml --only drc,lvs,pex``): the inverter's pfet in the n-well ring straddled the deep n-well's edge, and p+ diffusion may not. The deep n-well now reaches down past the pfet, with the n-well still 0.4 um beyond it. The met1 flap over the reset gate, first drawn down to 1.42 um, came 0.06 um from the out via's met1 (met1.2, 0.14 um); it now starts at 1.5 um.
+
 Release charge after the deep n-well redraw
 -------------------------------------------
 
