@@ -44,7 +44,39 @@ CHANNEL_RUN := build/signoff/jalcar.sim.channel/spec/channel/tt
 .PHONY: channel
 channel: setup rtl
 	signoff sim signoff/jalcar.toml channel --corner tt
-	PYTHONPATH=. python3 doc/plot_channel.py $(CHANNEL_RUN)/channel.dat doc/channel_tt.png
+	PYTHONPATH=. python3 doc/plot_channel.py $(CHANNEL_RUN)/channel.dat build/channel_tt.png
+
+# the datasheet's curves, from their own runs of the channel benches at every corner
+CURVES := build/curves
+
+.PHONY: curves
+curves: setup rtl layout-png
+	signoff sim signoff/jalcar.toml transfer linearity noise calibration --out $(CURVES)/corners
+	signoff sim signoff/jalcar.toml channel --corner tt --out $(CURVES)/channel
+	PYTHONPATH=. python3 doc/plot_curves.py $(CURVES)/corners doc
+	PYTHONPATH=. python3 doc/plot_channel.py $(CURVES)/channel/spec/channel/tt/channel.dat doc/calibration_tt.png
+	sh flow/run_flow.sh
+	python3 flow/plot_routed.py build/work_flow doc/flow_routed.png
+
+# datasheet table, from the values of the last whole run
+DATASHEET_RUN := build/signoff/jalcar
+
+.PHONY: datasheet
+datasheet:
+	python3 -m measure.datasheet $(DATASHEET_RUN) build/signoff/core doc/datasheet.rst
+
+# long records on the model: parameters from the model bench and 20 mismatch samples at tt
+RECORDS := build/records
+RECORDS_BLOCKS := signoff sim signoff/jalcar.toml calibration --corner tt --samples 20
+
+.PHONY: model-records
+model-records: setup rtl layout
+	signoff sim signoff/jalcar.toml model --corner tt --out $(RECORDS)/model
+	$(RECORDS_BLOCKS) --out $(RECORDS)/blocks
+	signoff sim signoff/jalcar.toml startup --corner tt --samples 0 --out $(RECORDS)/startup
+	python3 -m model.block_runs $(RECORDS)/model/spec/model/tt/model_parameters.json \
+		$(RECORDS)/blocks $(RECORDS)/startup $(RECORDS)/params_tt.json
+	PYTHONPATH=. python3 doc/write_records.py $(RECORDS)/params_tt.json "$(RECORDS_BLOCKS)" doc/model_records.rst
 
 # every check of the sign-off on both configurations, then what is still open
 .PHONY: test

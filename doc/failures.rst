@@ -99,3 +99,23 @@ Start-up bench and the extracted OTA
 ------------------------------------
 
 The first whole run with the extracted OTA gave no start-up figure: the bench saved the current of the OTA's tail by its schematic instance name, and the extracted OTA numbers its devices. The bench now feeds the channel through a 0 V source and times the channel's whole supply current to 1% of its final value, which holds the OTA's branches and the trim DAC and bus follower mirrored from them: 0.51 us at ss_cold on the 1 us ramp in the last whole run, and before supply valid on the 100 us ramp at every corner. The noise bench's groups had the same cause: the extracted OTA's devices all fell into the ota_bias group, and they now form one group, ota.
+
+Feedback capacitance read through the reference source
+------------------------------------------------------
+
+The model bench's first reading of Cf gave 21.9 fF at tt against the 19.4 fF MIM and 0.5 fF of drawn wiring (``signoff sim signoff/jalcar.toml model --corner tt``, extracted core). The deck drove vref through the 1 kOhm of the other benches, so the summing node's coupling onto the OTA's other gate came back amplified by gm and read as 2 fF more feedback, and the output load read 0.22 pF low. The model bench now holds vref with a plain source, and reads 19.94 fF and 2.63 pF. The model's row time then lies within 4.0% of the transistor deck at every corner.
+
+Noise spectrum of a single frequency
+------------------------------------
+
+The model bench's noise deck ran ``.noise`` at one frequency and indexed ``inoise_spectrum[0]``, which ngspice refuses on a one-point result ("indexing a scalar"). The deck reads the vector itself.
+
+Start-up under mismatch samples
+-------------------------------
+
+``signoff sim signoff/jalcar.toml calibration startup --corner tt --samples 20`` failed every startup sample with "Undefined parameter [ramp]": the startup row sweeps its ramp through ``at``, which the sampled runs do not carry. The startup bench has no sample row, so the records target runs it once without samples.
+
+Flow timing from the ideal clock
+--------------------------------
+
+The first cut of the flow's timing script (flow/report.tcl) read the SDC without ``::clock_tree_built``, so the port budgets counted from the ideal clock and the setup slack at the slow Liberty read 39.127 ns, 0.6 ns high (``sh flow/run_flow.sh``). The script now sets the flag and reads the SPEF before and after the SDC, which gives 38.521 ns. The flow itself repairs timing after the tree from the same SDC (SKIP_CTS_REPAIR_TIMING and flow/post_cts.tcl), because ORFS unsets SDC_FILE by that stage.

@@ -1,0 +1,494 @@
+Jalcar column readout channel
+=============================
+
+Jalcar is one column of the readout for a 256-row passive-pixel CMOS image sensor on SKY130 (sky130A, 1.8 V devices). A folded-cascode charge amplifier holds the column bitline at a virtual ground of 0.75 V and moves the charge of the selected pixel onto a 20 fF MIM feedback capacitor, so the output rises from its reset level by 8 uV for each electron. A transmission-gate sample-and-hold keeps the settled level, and a body-tied source follower in a deep n-well drives it onto the 2 pF column bus.
+
+The column offset is calibrated at every power-up. With every pixel off and the amplifier held in reset, a StrongARM comparator compares the held reset level with a second hold capacitor that samples the reference, and a 5-bit successive-approximation search sets a current trim DAC in the amplifier's folding nodes. The trim nulls the amplifier's input offset together with the comparator's and the two holds' mismatch. The IP works over 1.62 to 1.98 V and -40 to 105 C.
+
+Block diagram
+-------------
+
+::
+
+            bench                         channel (IP)
+  word ─┐
+  PD 20 fF ─┤access├─ bitline ──┬─────────── inn ┌──────┐
+             665.6 fF load      │                │ ota  ├─ out ─┬─ sample_hold ── hold ──┬── bus_buffer ── bus (2 pF)
+                                ├─ feedback ─────┤      │       │                        │
+                                │  (Cf, reset)   │ inp ─┤ vref  └─ sample_hold (keeper,  comparator ── dec ──┐
+                                └────────────────┴──────┘          sample low)           │                    │
+                                                            vref ── sample_hold ── ref_hold                   │
+                                          fold_a, fold_b ◄── trim_dac ◄── trim[4:0] ◄── control logic ◄───────┘
+                                                                        (rst, sample, cmp_clk, cal_done)
+
+The analog channel is the subcircuit ``channel`` in cells/channel.spice, and the control logic is the module ``jalcar_ctrl`` in rtl/jalcar_ctrl.sv. The logic's outputs reach the analog blocks through sky130_fd_sc_hd buffers inside the channel.
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Contents
+   * - ota
+     - Single-ended folded cascode with an nfet_01v8_lvt input pair in a common-centroid quad, input cascodes, a gain-boosted nfet output cascode and its own cascode bias from iref.
+   * - trim_dac
+     - 31 unit current sinks of 0.25 uA at L = 13 um, binary-weighted in 5 bits. Each bit steers its current to fold_a when set and to fold_b when clear, a step of about 0.5 uA between the two.
+   * - feedback
+     - Cf, a 20 fF cap_mim_m3_1, and the lvt reset switch with its dummy and inverter.
+   * - sample_hold
+     - Transmission gate with half-size dummies and a 2 pF cap_mim_m3_1. Used for hold, ref_hold and the keeper that loads the amplifier output while a row is held.
+   * - comparator
+     - StrongARM latch with an nfet_01v8_lvt input pair sized for offset, and a NAND set-reset latch.
+   * - bus_buffer
+     - nfet_01v8_lvt source follower in a deep n-well with its body on its source, and its current sink.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Direction
+     - Function and level
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - iref
+     - input
+     - bias current of 5 uA into the channel (the benches give it 20 MOhm of output resistance)
+   * - vref
+     - input
+     - reference and reset level, 0.75 V (the benches drive it through 1 kOhm)
+   * - bitline
+     - analog
+     - column bitline, the amplifier's summing node, held at vref
+   * - bus
+     - output
+     - column bus into 2 pF, the held level less the follower's shift of about 0.46 V (0.29 V at the reset level at tt)
+   * - clk
+     - input
+     - 5 MHz logic clock, CMOS levels
+   * - pwr_ok
+     - input
+     - power good, asynchronous, high once the supply is valid. Low resets the logic and restarts the calibration.
+   * - row_rst, row_sample
+     - input
+     - row controls of the row sequencer, passed to rst and sample after cal_done
+   * - cal_done
+     - output
+     - high once the calibration has ended
+   * - cal_error
+     - output
+     - high with cal_done when the final trim code is 0 or 31, that is at or beyond the trim range
+   * - trim[4:0], rst, sample, cmp_clk, dec
+     - internal
+     - between the logic and the channel, brought out for test
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Condition
+     - Range
+     - Corners run
+   * - supply vdd
+     - 1.62 to 1.98 V
+     - 1.62, 1.8, 1.98 V
+   * - junction temperature
+     - -40 to 105 C
+     - -40, 27, 105 C
+   * - clock
+     - 5 MHz
+     -
+   * - bitline load
+     - 256 rows of 2.6 fF (665.6 fF)
+     -
+   * - bus load
+     - 2 pF
+     -
+   * - pixel charge
+     - 0 to 10 fC (62,400 e-)
+     -
+
+The four corners of every run are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_cold (1.98 V, -40 C), with the slow corners on high and the fast on low resistor and capacitor models. The crossings of the ranges were run once outside CI and are recorded in doc/crossings.rst.
+
+Calibration sequence
+--------------------
+
+pwr_ok low holds the logic in reset with rst and sample high and the trim word at 16. After pwr_ok rises, two clocks pass in the reset synchroniser and the logic waits 10 clocks (2.0 us) for the bias. Five trials then follow, MSB first, three clocks each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 10 14 52
+
+   * - Clock of a trial
+     - rst
+     - sample
+     - cmp_clk
+     - Action
+   * - 0
+     - 1
+     - 1
+     - 0
+     - trial bit set, the reset loop follows vref plus the new offset
+   * - 1
+     - 1
+     - 1
+     - 0
+     - the folding nodes and the output settle
+   * - 2
+     - 1
+     - 0
+     - high in the second half
+     - hold compared with ref_hold, the bit is cleared when dec is high (hold above ref_hold)
+
+A higher code raises the held level. cal_done rises 27 clock edges after pwr_ok (5.40 us at 5 MHz), and the calibration bench measures 5.30 us from supply valid at every corner. rst stays high through the whole search, so every decision is taken with the reset switch closed and the trim word only changes while the reset loop holds the output.
+
+After cal_done, rst and sample follow row_rst and row_sample, and cmp_clk stays low. The hand-over is free of glitches only if row_rst and row_sample are high when cal_done rises, and the row sequencer must hold them so.
+
+.. image:: calibration_tt.png
+
+The waveform above is from ``make curves`` (``signoff sim signoff/jalcar.toml channel --corner tt``, the schematic channel with the extracted ota, trim_dac and feedback): power-up, the bias wait, five trials in reset, the release after cal_done, then a dark row and a full-scale row.
+
+Row readout
+-----------
+
+A row starts with row_rst low, which opens the reset switch, and then the word line of the selected pixel. The output settles to 1/512 of the 0.5 V swing within the row time, and row_sample low then holds the level on the hold capacitor and the bus. row_rst high resets the amplifier for the next row.
+
+.. image:: settling.png
+
+.. image:: inl.png
+
+.. image:: noise_density.png
+
+.. image:: offset.png
+
+The four curves are from ``make curves`` (``signoff sim signoff/jalcar.toml transfer linearity noise calibration``, at the four corners, with 20 fixed-seed mismatch samples at each corner for the offsets) on the schematic channel with the extracted ota, trim_dac and feedback. The noise density is a .noise estimate of the read configuration, without pixel and reset kTC. The offset plot shows each sample's held level minus vref before calibration (at code 16, with the release step added) and after it.
+
+Characteristics
+---------------
+
+Every row is listed below with its limit, the worst figure and where it came from, and the figure at typical. A row whose status is not met stands in signoff/pending with its reason. The channel figures come from the schematic channel with the drawn ota, trim_dac and feedback simulated from their extraction (wire capacitance), and the kit driver cells from their layout. Transient runs are noiseless, and the noise figures are .noise estimates. The model rows compare the Python model, with parameters from the model bench's OTA block runs at the same corner, with the transistor transfer deck.
+
+.. begin rows, generated by python3 -m measure.datasheet from the runs named below
+
+Channel
+~~~~~~~
+
+From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar, verdict PASS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 10 8 10 10 10 10
+
+   * - Row
+     - Description
+     - Limit
+     - Worst
+     - Typical
+     - Where
+     - Source
+     - Status
+   * - function_typical
+     - conversion gain, whole channel after calibration, typical
+     - 7.6 to 8.4 uV/e
+     - 7.94
+     - 7.94
+     - tt
+     - schematic, extracted core
+     - met on the schematic
+   * - function
+     - conversion gain, whole channel after calibration, every corner
+     - 6 to 10 uV/e
+     - 9.44
+     - 7.94
+     - ff_cold
+     - schematic, extracted core
+     - met on the schematic
+   * - row_transfer
+     - row transfer, word line to 1/512 of the 0.5 V swing
+     - at most 2 us
+     - 1.641
+     - 1.404
+     - ss_hot
+     - schematic, extracted core
+     - met on the schematic
+   * - row_transfer_stretch
+     - row transfer, stretch
+     - at most 1 us
+     - 1.641
+     - 1.404
+     - ss_hot
+     - schematic, extracted core
+     - missed on the schematic (stretch)
+   * - inl
+     - integral nonlinearity over the 0.5 V swing
+     - at most 0.5 %
+     - 0.06773
+     - 0.01329
+     - ff_cold
+     - schematic, extracted core
+     - met on the schematic
+   * - offset
+     - residual column offset after calibration, mean +/- 3 sigma
+     - -10 to 10 mV
+     - -6.718
+     - -6.568 to 2.58
+     - ss_hot, 3sigma of 20 samples
+     - schematic, extracted core
+     - met on the schematic
+   * - offset_untrimmed
+     - column offset before calibration, mean +/- 3 sigma (reported)
+     - reported
+     - -7.112 to 5.69
+     - -6.38 to 4.185
+     -
+     - schematic, extracted core
+     - measured on the schematic (stretch)
+   * - calibration_time
+     - calibration done after supply valid, 5 MHz clock
+     - at most 10 us
+     - 5.301
+     - 5.301
+     - tt
+     - schematic, extracted core
+     - met on the schematic
+   * - noise
+     - output noise, read configuration, 1 kHz to 1 GHz, .noise estimate without pixel and reset kTC
+     - at most 1 mV
+     - 0.8358
+     - 0.7214
+     - ff_cold temp=105
+     - schematic, extracted core
+     - met on the schematic
+   * - noise_stretch
+     - output noise, stretch
+     - at most 0.6 mV
+     - 0.8358
+     - 0.7214
+     - ff_cold temp=105
+     - schematic, extracted core
+     - missed on the schematic (stretch)
+   * - power
+     - supply power in row readout, reference current included
+     - at most 350 uW
+     - 217.4
+     - 216.2
+     - ss_cold temp=27 vdd=1.8
+     - schematic, extracted core
+     - met on the schematic
+   * - stability_reset
+     - OTA loop phase margin, reset configuration
+     - at least 60 deg
+     - 63.06
+     - 68.2
+     - ff_cold
+     - schematic, extracted core
+     - met on the schematic
+   * - stability_read
+     - OTA loop phase margin, read configuration
+     - at least 60 deg
+     - 96.02
+     - 96.09
+     - ff_cold
+     - schematic, extracted core
+     - met on the schematic
+   * - startup
+     - bias start-up, supply valid to OTA bias within 1% of final, fast and slow supply ramps
+     - at most 2 us
+     - 0.5084
+     - 0 to 0.3726
+     - ss_cold ramp=1e-06
+     - schematic, extracted core
+     - met on the schematic
+   * - model_agreement
+     - row transfer time, model against the transistor channel
+     - at most 15 %
+     - 4.003
+     - 2.553
+     - ff_cold
+     - model against the schematic channel
+     - met on the schematic
+   * - logic_bench
+     - self-checking bench of the control logic, failed checks
+     - at most 0
+     - 0
+     - 0
+     - no corner
+     - RTL (Icarus)
+     - met
+   * - logic_cases
+     - calibration searches checked, one for each trim code at least
+     - at least 32
+     - 88
+     - 88
+     - no corner
+     - RTL (Icarus)
+     - met
+   * - logic_reset
+     - outputs unknown after reset in Icarus
+     - at most 0
+     - 0
+     - 0
+     - no corner
+     - RTL (Icarus)
+     - met
+   * - flow_setup
+     - setup slack at the slow corner, 5% derate
+     - at least 0 ns
+     - 38.52
+     - 38.52
+     - no corner
+     - routed logic (OpenROAD)
+     - met
+   * - flow_hold
+     - hold slack at the fast corner, 5% derate
+     - at least 0 ns
+     - 0.217
+     - 0.217
+     - no corner
+     - routed logic (OpenROAD)
+     - met
+   * - flow_drc
+     - routing DRC violations
+     - at most 0
+     - 0
+     - 0
+     - no corner
+     - routed logic (OpenROAD)
+     - met
+   * - flow_antenna
+     - antenna violations after routing
+     - at most 0
+     - 0
+     - 0
+     - no corner
+     - routed logic (OpenROAD)
+     - met
+   * - model_row_time
+     - row transfer time of the Python model, from the OTA's block runs at the corner
+     - at most 2 us
+     - 1.615
+     - 1.44
+     - ss_hot
+     - model
+     - met on the schematic
+   * - released_decisions
+     - comparator clocks during calibration that found the reset switch open
+     - at most 0
+     - 0
+     - 0
+     - tt
+     - schematic, extracted core
+     - met on the schematic
+   * - follower_spread
+     - spread of the held level minus the bus at the dark level, outside the calibration loop
+     - at most 0.8 mV
+     - 0.6494
+     - 0.646
+     - ff_cold, sigma of 20 samples
+     - schematic, extracted core
+     - met on the schematic
+
+Drawn core
+~~~~~~~~~~
+
+From ``signoff run signoff/core.toml`` (its output folder build/signoff/core, verdict PASS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 10 8 10 10 10 10
+
+   * - Row
+     - Description
+     - Limit
+     - Worst
+     - Typical
+     - Where
+     - Source
+     - Status
+   * - ota_gain_top
+     - open-loop gain with the output at the top of the swing (1.25 V) and both inputs at 0.75 V
+     - at least 74 dB
+     - 79.54
+     - 96.97
+     - ss_hot
+     - extracted layout
+     - met
+   * - dac_step
+     - mean change of the fold_a minus fold_b current per code
+     - 0.4 to 0.6 uA
+     - 0.4765
+     - 0.4986
+     - ss_cold
+     - extracted layout
+     - met
+   * - dac_step_min
+     - smallest change per code
+     - at least 0.4 uA
+     - 0.4737
+     - 0.4953
+     - ss_cold
+     - extracted layout
+     - met
+   * - dac_step_max
+     - largest change per code
+     - at most 0.6 uA
+     - 0.5141
+     - 0.499
+     - ff_cold
+     - extracted layout
+     - met
+   * - dac_monotonic
+     - 1 when every step is positive
+     - at least 1
+     - 1
+     - 1
+     - tt
+     - extracted layout
+     - met
+   * - feedback_injection
+     - untrimmed reset-switch charge onto Cf from one release, at the output
+     - -1.2 to 1.2 mV
+     - 1.106
+     - -0.5772
+     - ff_cold
+     - extracted layout
+     - met
+   * - feedback_on_resistance
+     - reset-switch on-resistance at 0.75 V
+     - at most 4 kOhm
+     - 1.671
+     - 0.6542
+     - ss_hot
+     - extracted layout
+     - met
+
+.. end rows
+
+Every binding row is met in these runs. Two stretch rows are missed and gate nothing: the row time is 1.64 us at ss_hot against the 1 us stretch, and the output noise is 0.836 mV at ff_cold and 105 C against the 0.6 mV stretch (a .noise estimate). The bus buffer's p-well to deep n-well junction is a linear 180 fF estimate, not the kit's pw2dn diode, whose model shifted the bus by 12 mV and stalled the transient. That item stays open in signoff/pending. The sample_hold, comparator and bus_buffer are simulated from their schematics with estimated wire loads.
+
+Model
+-----
+
+model/ computes the row transfer as charge sharing at the word line's edge, slewing at the OTA's measured slew rate, and single-pole settling with finite gain, tau = NG/(A w0) with the noise gain NG = (Cb + CD + Cin + Cf)/Cf, settled to 1/512 in tau ln(512). It adds the residual offset from the trim step, the comparator's offset, the switch charge and the follower's spread, and the output noise from the noise gain, the load and the OTA's excess factor. The model bench (``python3 -m measure.model_bench``) takes gm, the open-loop gain over the swing, the slew current and the capacitances from short runs of the channel core at each corner, and compares the model's row time with its own transistor transfer run. The long records (INL over 256 charges, the offset over 2,000 columns and the calibration over supply ramps from 1 us to 10 ms) are in doc/model_records.rst, from ``make model-records`` at tt. There the model gives an INL of 0.003% from the measured open-loop gain over the swing, a residual offset at the hold of -6.8 to 2.8 mV at 3 sigma over 2,000 columns with no cal_error, and cal_done 5.40 us after supply valid for every ramp. The transistor channel's INL of 0.013% at tt is larger than the model's, because the model holds only the OTA's finite gain and leaves out the hold and the follower.
+
+Drawn core
+----------
+
+.. image:: ota.png
+
+.. image:: trim_dac.png
+
+.. image:: feedback.png
+
+The ota, trim_dac and feedback are drawn by layout/draw_core.py and checked in ``signoff run signoff/core.toml`` (DRC, LVS and capacitance extraction). The sample_hold, comparator and bus_buffer are not drawn yet, and the bus buffer's p-well to deep n-well junction is a linear 180 fF estimate in its schematic, not the kit's pw2dn diode.
+
+.. image:: flow_routed.png
+
+The control logic goes through the kit's OpenROAD flow on sky130_fd_sc_hd (flow/run_flow.sh) at 5 MHz, timed at the slow and fast Liberty with a 5% derate. The routed block is shown above.

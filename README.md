@@ -25,12 +25,15 @@ The second sample_hold on the amplifier output (the keeper) connects its 2.4 pF 
 | cells/ota.spice, trim_dac.spice, feedback.spice, sample_hold.spice, comparator.spice, bus_buffer.spice | the six leaf cells |
 | cells/channel.spice | the channel, its kit sky130_fd_sc_hd drivers, and channel_core with the amplifier's gate and output as pins for the loop-gain and noise benches |
 | rtl/jalcar_ctrl.sv, rtl/jalcar_ctrl_cosim.sv, rtl/jalcar_ctrl.spice | calibration sequencer and SAR, its one-vector wrapper for Verilator, and the d_cosim subcircuit with its bridges |
+| rtl/tb/ | the self-checking Icarus testbench around a behavioural model of the analog side, the reset test, and their runner (the logic bench) |
+| flow/ | the OpenROAD flow of the logic on sky130_fd_sc_hd (run_flow.sh, its configuration, SDC and timing script), the report reader and the picture of the routed block |
+| model/ | the Python model of the channel (row transfer, offset, noise, linearity, calibration timing) and its long records |
 | layout/draw_core.py, layout/plot_core.py | the klayout.db script that draws ota, trim_dac and feedback into build/gds/, and the one that draws their pictures in doc/ |
 | benches/ | one ngspice deck for each bench, and the bench pixel and column loads |
-| measure/ | row transfer time and drift, INL and noise of each device group, from the records of the transfer, linearity and noise benches |
+| measure/ | row transfer time and drift, INL and noise of each device group, from the records of the transfer, linearity and noise benches; the model bench; the datasheet's table |
 | signoff/ | jalcar.toml (the channel) and core.toml (the drawn core), with their locked limits and the pending list |
 | crossings/ | the three crossing corners, outside CI (doc/crossings.rst) |
-| doc/ | design review, design failures, crossings, the channel waveform, the drawn leaves and the plot script |
+| doc/ | the datasheet with its curves, the model's records, design review, design failures, crossings, the drawn leaves and the plot scripts |
 
 The feedback block holds Cf (a 2.965 um square cap_mim_m3_1 with 0.54 fF of drawn wiring beside it), one lvt nfet reset gate of 2.4/0.15 and a 1.03/0.22 dummy on rst_b, both in a p-well of their own tied to vref over deep n-well, and the inverter that makes rst_b. The OTA has input cascodes and a gain-boosted nfet output cascode; the trim DAC is 31 separate 0.5/13 units of 0.25 uA on a gate bias of their own, a step of 0.5 uA between fold_a and fold_b. The bus buffer carries a second 80/1 gate on ref_hold, with drain, source and body on the bus, so comparator kickback sees equal inputs.
 
@@ -38,7 +41,7 @@ The feedback block holds Cf (a 2.965 um square cap_mim_m3_1 with 0.54 fF of draw
 
 ## Results
 
-The figures are from the last whole run of `signoff run signoff/jalcar.toml`: the schematic channel with the drawn ota, trim_dac and feedback simulated from their extraction (wire capacitance) and the kit driver cells from their layout, 20 fixed-seed mismatch samples at each of the four corners for the offset rows and the follower's spread. Transient runs are noiseless, and the noise figure is a .noise estimate.
+The full reference is doc/datasheet.rst, with every row, its source and its curves. The figures are from the last whole run of `signoff run signoff/jalcar.toml`: the schematic channel with the drawn ota, trim_dac and feedback simulated from their extraction (wire capacitance) and the kit driver cells from their layout, 20 fixed-seed mismatch samples at each of the four corners for the offset rows and the follower's spread. Transient runs are noiseless, and the noise figure is a .noise estimate. The model rows compare the Python model with the transistor transfer deck at each corner, and the logic and flow rows have no analog corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -56,20 +59,26 @@ The figures are from the last whole run of `signoff run signoff/jalcar.toml`: th
 | bias start-up, 1 us and 100 us ramps | 2 us | 0.51 us | ss_cold, 1 us ramp | met |
 | comparator clocks with rst low during calibration (project row) | 0 | 0 | every corner | met |
 | follower spread, sigma of held level minus bus (project row) | 0.8 mV | 0.65 mV | every corner, 20 samples each | met |
+| model row time against the transistor transfer | 15% | 4.0% | ff_cold | met |
+| model's own row time (project row) | 2 us | 1.62 us | ss_hot | met |
+| logic bench, failed checks and searches checked | 0, at least 32 | 0 of 88 | no corner (Icarus) | met |
+| unknown outputs after reset (Icarus) | 0 | 0 | no corner | met |
+| flow setup and hold slack, 5% derate | 0 ns | 38.52 ns slow, 0.217 ns fast | sky130_fd_sc_hd Liberty | met |
+| flow routing DRC and antenna violations | 0 | 0 and 0 | routed logic | met |
 
 The column offset at the bus is the residual at the hold and the follower's spread combined. The follower's mean shift (437 to 530 mV over the corners) is common to every column. With the two spreads added in power, mean and 3 sigma lie between -7.1 mV (ss_hot) and 4.6 mV (ff_cold), from the same 20 samples at each corner. The held level drifts by 0.05 to 0.18 mV/us after the row (transfer bench, drift_mv_per_us, the most at ss_hot).
 
 The drawn core in `signoff run signoff/core.toml` (extracted leaves): zero DRC errors and an LVS match on each leaf; OTA open-loop gain at 1.25 V out 79.5 dB at worst (ss_hot) against 74 dB; DAC steps 0.474 to 0.514 uA over all 32 codes, monotonic; feedback release charge -1.06 to +1.11 mV at the output and on-resistance 0.34 to 1.67 kOhm over the corners (reset_switch bench on the channel). The crossings of the specification's ranges were run once and are recorded in doc/crossings.rst; every figure there is inside its limit.
 
-The unlocked figures of the same run and of `make review` are in doc/design_review.rst. The main waveform below is from `make channel` (tt, with the extracted core): power-up, the bias wait, five trials in reset, the release after cal_done, then a dark row and a full-scale row.
+The unlocked figures of the same run and of `make review` are in doc/design_review.rst. The main waveform below is from `make curves` (tt, with the extracted core): power-up, the bias wait, five trials in reset, the release after cal_done, then a dark row and a full-scale row.
 
-![channel at tt](doc/channel_tt.png)
+![channel at tt](doc/calibration_tt.png)
 
 ## Use
 
-The project needs the machine's ngspice 45 with XSPICE, Verilator, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which lists what is not met or not built yet.
+The project needs the machine's ngspice 45 with XSPICE, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which lists what is not met or not built yet.
 
-Run the whole channel at typical and redraw its waveform:
+Run the whole channel at typical, with its calibration and two rows, and draw its waveform into build/channel_tt.png:
 
     make channel
 
@@ -77,12 +86,14 @@ Pass the tests (the measurement code's unit tests, the drawn core, the review be
 
     make test
 
-Both install the Python packages of requirements.txt first. `.ci/run` also installs the system packages and calls `make test`. `make layout` draws the core into build/gds/ (never committed), `make layout-png` redraws its pictures, and `make crossings` runs the crossing corners once.
+Both install the Python packages of requirements.txt first. `.ci/run` also installs the system packages and calls `make test`. `make layout` draws the core into build/gds/ (never committed), `make layout-png` redraws its pictures, and `make crossings` runs the crossing corners once. `make curves` reruns the channel benches at every corner and the logic's flow and redraws the datasheet's curves in doc/, `make datasheet` regenerates the datasheet's table from the last whole runs in build/signoff/, and `make model-records` runs the model's long records into doc/model_records.rst.
 
 ## Verification
 
 signoff/jalcar.toml is a configuration of kind models. It includes the locked signoff/jalcar.limits.toml unchanged and names one deck for each bench; the drawn leaves and the kit driver cells are [[cell]] entries with their layout, so every channel bench simulates their extraction. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_cold (1.98 V, -40 C), with high MIM and resistor models on the slow corners and low on the fast one. Transient benches use gear integration with chgtol of 1e-17, because a charge error on the summing node reaches the output divided by Cf. The transfer and linearity benches measure the gain first and rescale their pixel charge to a 0.5 V swing at each corner. The start-up bench times the channel's whole supply current to 1% of its final value, which covers the OTA's bias and everything mirrored from it. The planted fault tests/faults/follower_body_to_vss.patch ties the follower's body to vss and must fail the typical conversion gain.
 
+Three command benches run beside the decks. The model bench (measure/model_bench.py) runs short block runs of the channel core at the corner for the OTA's gm, open-loop gain over the swing, slew current and capacitances, computes the Python model's row time and runs its own transistor transfer deck, and prints their difference (model_agreement) and the model's row time, which a row of the project's own holds to 2 us. The logic bench (rtl/tb/run_logic.py) runs the self-checking Icarus testbench, with a calibration for every final code, both rails with cal_error, a pwr_ok drop in mid search and the hand-over at cal_done, and the reset test that counts unknown outputs. The flow bench (flow/run_flow.sh) takes rtl/jalcar_ctrl.sv through OpenROAD-flow-scripts on sky130hd at 5 MHz with the slow and fast Liberty and a 5% derate, and prints the setup and hold slack and the routing DRC and antenna counts. The planted faults tests/faults/ota_tail_half.patch (the OTA's tail mirror at half its ratio, in the schematic and the drawing together) must fail the row transfer and the model's row time, and tests/faults/rtl_decision_polarity.patch (the search's decision inverted) must fail the logic bench.
+
 signoff/core.toml is a configuration of kind analog for ota, trim_dac and feedback. It includes the locked signoff/core.limits.toml, runs DRC, LVS and extraction on build/gds/, and holds the project's rows on each leaf: the OTA's gain at the top of the swing (benches/core_ota.spice), the DAC's step and monotonicity (benches/core_trim_dac.spice), and the feedback block's release charge and on-resistance inside the channel (benches/reset_switch.spice). The planted fault tests/faults/reset_drain_off_inn.patch leaves the reset switch's drain off the summing node in the drawing and must fail LVS.
 
-`signoff` is the project's sign-off command; only a last line of SIGNOFF PASS is signed off. signoff/pending lists what is not met or not built yet: the Python model, the logic's bench and reset test, the OpenROAD flow, the datasheet, the faults that come with them, and the follower's deep n-well diode estimate.
+`signoff` is the project's sign-off command; only a last line of SIGNOFF PASS is signed off. signoff/pending lists what is not met or not built yet: at present only the follower's deep n-well junction, which is a linear estimate and not the kit's diode.
