@@ -12,8 +12,9 @@ xfollow vdd in out out sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=17.4
 xbalance out balance out out sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 
 * isolated p-well to deep n-well
-* junction of about 24 x 28 um at 1.3 V reverse, linear, because the kit's pw2dn diode
-* model shifts the bus level by 12 mV and makes the transient reject most of its steps
+* junction of about 24 x 28 um at 1.3 V reverse (201 fF in the kit's model), linear, because
+* the kit's pw2dn cell moves the bus level and stalls the transient; with the kit's junction
+* parameters and no series resistance the row times are the same as with this capacitor
 cj_dnw out vdd 240f
 
 * current sink

@@ -471,7 +471,7 @@ From ``signoff run signoff/core.toml`` (its output folder build/signoff/core, ve
 
 .. end rows
 
-Every binding row is met in these runs. Two stretch rows are missed and gate nothing: the row time is 1.64 us at ss_hot against the 1 us stretch, and the output noise is 0.836 mV at ff_cold and 105 C against the 0.6 mV stretch (a .noise estimate). The bus buffer's p-well to deep n-well junction is a linear 180 fF estimate, not the kit's pw2dn diode, whose model shifted the bus by 12 mV and stalled the transient. That item stays open in signoff/pending. The sample_hold, comparator and bus_buffer are simulated from their schematics with estimated wire loads.
+Every binding row is met in these runs. Two stretch rows are missed and gate nothing: the row time is 1.64 us at ss_hot against the 1 us stretch, and the output noise is 0.836 mV at ff_cold and 105 C against the 0.6 mV stretch (a .noise estimate). The bus buffer's p-well to deep n-well junction is a linear 240 fF estimate, not the kit's pw2dn diode, whose cell moved the follower's level by 47 mV and stalled the transient at ss_hot; with the kit's junction parameters and no series resistance the row times match the linear capacitor's (doc/failures.rst, Deep n-well diode model in transient). That item stays open in signoff/pending. The sample_hold, comparator and bus_buffer are simulated from their schematics with estimated wire loads.
 
 Model
 -----
@@ -487,7 +487,7 @@ Drawn core
 
 .. image:: feedback.png
 
-The ota, trim_dac and feedback are drawn by layout/draw_core.py and checked in ``signoff run signoff/core.toml`` (DRC, LVS and capacitance extraction). The sample_hold, comparator and bus_buffer are not drawn yet, and the bus buffer's p-well to deep n-well junction is a linear 180 fF estimate in its schematic, not the kit's pw2dn diode.
+The ota, trim_dac and feedback are drawn by layout/draw_core.py and checked in ``signoff run signoff/core.toml`` (DRC, LVS and capacitance extraction). The sample_hold, comparator and bus_buffer are not drawn yet, and the bus buffer's p-well to deep n-well junction is a linear 240 fF estimate in its schematic, not the kit's pw2dn diode.
 
 .. image:: flow_routed.png
 
