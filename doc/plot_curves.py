@@ -1,6 +1,5 @@
 """Draws the datasheet's curves from one signoff output folder of the channel benches."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -13,10 +12,11 @@ import numpy as np
 from measure.linearity import ROWS, held_levels
 from measure.transfer import SETTLED_BAND, hold_instant, row_time
 from measure.waveform import RecordError, crossings, midpoint, read_record, read_table, value_at
+from model.block_runs import read_figures
+from model.parameters import ParameterError
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 SOURCE = "schematic channel with the extracted ota, trim_dac and feedback"
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
 
 def save(figure, path, title):
@@ -87,25 +87,13 @@ def noise(run, out):
     save(figure, out / "noise_density.png", f"Output noise density at the bus, .noise estimate\n(noise bench, {SOURCE})")
 
 
-def sample_figures(log, names):
-    found = {}
-    for line in Path(log).read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in names:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise RecordError(f"{log}: not printed: {', '.join(missing)}")
-    return found
-
-
 def offsets(run, out):
     figure, axis = plt.subplots(figsize=(7, 3.5))
     for index, corner in enumerate(CORNERS):
         logs = sorted(run.glob(f"spec/calibration/{corner}_sample_*/run.log"))
         if not logs:
             raise RecordError(f"{run}: no calibration samples at {corner}")
-        figures = [sample_figures(log, ["offset_mv", "offset_untrimmed_mv"]) for log in logs]
+        figures = [read_figures(log, ["offset_mv", "offset_untrimmed_mv"]) for log in logs]
         before = [entry["offset_untrimmed_mv"] for entry in figures]
         after = [entry["offset_mv"] for entry in figures]
         spread = np.linspace(-0.15, 0.15, len(logs))
@@ -132,5 +120,5 @@ if __name__ == "__main__":
         sys.exit("usage: plot_curves.py SIGNOFF_OUTPUT DOC")
     try:
         main(*sys.argv[1:])
-    except (RecordError, OSError, IndexError) as error:
+    except (RecordError, ParameterError, OSError, IndexError) as error:
         sys.exit(f"plot_curves: {error}")
