@@ -18,9 +18,9 @@ Deep n-well diode model in transient
 
 The follower's p-well to deep n-well junction was first the kit's parasitic pw2dn diode. Alone with its sink and a 2 pF bus, the follower then rejected 3,225 of 4,742 time steps and sat 12 mV lower than without the diode, and in the whole channel the steps fell to about 40 ps, so one run of the channel bench took 13 minutes. The junction became a linear capacitor, its estimated value at 1.3 V of reverse bias: 180 fF, then 240 fF for the 24 x 28 um well of the resized follower. The same channel run takes 26 s.
 
-Second attempt: the kit's diode with its area given, ``area=672`` (square micrometres, the unit its capacitance is scaled for). Alone at 1.3 V of reverse bias its ``.op`` current is 1.3 pA and its ``.ac`` capacitance 201 fF. In ``signoff sim signoff/jalcar.toml transfer --corner tt`` the row time stayed 1.40 us, but the follower's gate to source drop fell by 47 mV over the row (bus swing 0.535 V for a 0.494 V held swing), and the same bench at ss_hot and the channel bench at tt had each run 18 minutes without finishing when they were stopped. The diode's own current in that run, probed through a zero-volt source, is 5.7 nA 1 us after the row's edge and 16 pA at the hold, far too little to move a follower biased at 20 uA, so the shift is numerical. The likely cause, which the third attempt supports, is in the kit's cell: its series resistance is written as 900e-12 ohm per unit of area, about 1.3e-12 ohm at this area, so the diode gets an internal node tied through about 1e12 S.
+Second attempt: the kit's diode with its area given, ``area=672`` (square micrometres, the unit its capacitance is scaled for). Alone at 1.3 V of reverse bias its ``.op`` current is 1.3 pA and its ``.ac`` capacitance 201 fF. In ``signoff sim signoff/jalcar.toml transfer --corner tt`` (the schematic channel with the extracted core) the row time stayed 1.40 us, but the follower's gate to source drop fell by 47 mV over the row (bus swing 0.535 V for a 0.494 V held swing), and the same bench at ss_hot and the channel bench at tt had each run 18 minutes without finishing when they were stopped. The diode's own current in that run, probed through a zero-volt source, is 5.7 nA 1 us after the row's edge and 16 pA at the hold, far too little to move a follower biased at 20 uA, so the shift is numerical. The likely cause, which the third attempt supports, is in the kit's cell: its series resistance is written as 900e-12 ohm per unit of area, about 1.3e-12 ohm at this area, so the diode gets an internal node tied through about 1e12 S.
 
-Third attempt, in a copy of the project: a diode of the project's own with the kit's junction parameters, its corner parameters ``sw_pw_dnw_cj`` and ``sw_func_pw_dnw_cj`` included, and no series resistance. The transfer bench then runs in 27 s and gives row times of 1.4038 us at tt and 1.6409 us at ss_hot against 1.4037 us and 1.6409 us with the linear 240 fF, with the bus level within 0.1 mV. The junction's nonlinearity therefore does not move these figures, and the linear capacitor stays, since a copy of the kit's parameters would not follow the kit. The kit's own cell did not run in these benches as it is written, so the item stays open in signoff/pending.
+Third attempt, in a copy of the project: a diode of the project's own with the kit's junction parameters, its corner parameters ``sw_pw_dnw_cj`` and ``sw_func_pw_dnw_cj`` included, and no series resistance. The transfer bench (``signoff sim signoff/jalcar.toml transfer``, the schematic channel with the extracted core) then runs in 27 s and gives row times of 1.4038 us at tt and 1.6409 us at ss_hot against 1.4037 us and 1.6409 us with the linear 240 fF, with the bus level within 0.1 mV. The junction's nonlinearity therefore does not move these figures, and the linear capacitor stays, since a copy of the kit's parameters would not follow the kit. The kit's own cell did not run in these benches as it is written, so the item stays open in signoff/pending.
 
 Charge on the summing node and the solver tolerances
 ----------------------------------------------------
