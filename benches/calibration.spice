@@ -29,7 +29,7 @@ rword word_source word 100
 * channel, logic and column
 xpixel bitline word photodiode pixel
 xload bitline bus column_load
-xdut vdd 0 iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec channel
+xdut vdd 0 iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel
 xcontrol clk pwr_ok dec row_rst row_sample trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk cal_done cal_error jalcar_ctrl
 
 * KLU for the transient, it breaks only .noise

@@ -25,6 +25,7 @@ rrst rst_source rst 100
 vsample sample_source 0 pwl(0 {vdd} 5.5u {vdd} 5.502u 0)
 rsample sample_source sample 100
 vcmp cmp_clk 0 0
+vbias_fast bias_fast 0 0
 
 * one row: pixel reset, integration, read
 vword word_source 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 2u 0 2.005u {vdd})
@@ -32,7 +33,7 @@ rword word_source word 100
 ipd photodiode 0 pulse(0 {qpix/tpulse} 1.1u 1n 1n {tpulse-1n} 10u)
 xpixel bitline word photodiode pixel
 xload bitline bus column_load
-xdut vdd 0 iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec channel
+xdut vdd 0 iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel
 cdec dec 0 5f
 
 * KLU for the transient, it breaks only .noise

@@ -17,6 +17,7 @@ vtrim0 trim0 0 0
 vrst rst 0 0
 vsample sample 0 {vdd}
 vcmp cmp_clk 0 0
+vbias_fast bias_fast 0 0
 cdec dec 0 5f
 
 * selected pixel and column loads on a held summing node
@@ -33,7 +34,7 @@ lservo servo ota_inn 1e6
 cinject ota_inn inject 1
 vinject inject 0 dc 0 ac 1
 
-xdut vdd 0 iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec channel_core
+xdut vdd 0 iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel_core
 
 .control
 set num_threads=1

@@ -23,6 +23,7 @@ vtrim0 trim0 0 {code_lsb*vdd}
 vrst rst 0 0
 vsample sample 0 {vdd}
 vcmp cmp_clk 0 0
+vbias_fast bias_fast 0 0
 cdec dec 0 5f
 
 * selected pixel and column loads, as in the transfer bench
@@ -35,7 +36,7 @@ vgate ota_inn 0 dc {0.75 + gate_shift} ac 0
 vbit bitline 0 dc 0.75 ac 0
 vforce out 0 dc {out_level} ac 0
 
-xdut vdd 0 iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec channel_core
+xdut vdd 0 iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel_core
 
 .control
 set num_threads=1

@@ -1,6 +1,8 @@
 jalcar output noise
 .include $ROOT/cells/channel.spice
 
+.param code=16
+
 * supply and references
 vsupply vdd 0 {vdd}
 iiref vdd iref 5u
@@ -8,15 +10,16 @@ rrefsrc vdd iref 20meg
 vvref vref_source 0 dc 0.75 ac 1
 rvref vref_source vref 1k
 
-* read configuration, trim at mid code, tracking
-vtrim4 trim4 0 {vdd}
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+* read configuration, tracking, trim code from the parameter
+vtrim4 trim4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vtrim3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vtrim2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vtrim1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vtrim0 trim0 0 {vdd * (floor(code) - 2 * floor(code / 2))}
 vrst rst 0 0
 vsample sample 0 {vdd}
 vcmp cmp_clk 0 0
+vbias_fast bias_fast 0 0
 
 * summing node loads
 * the photodiode sits on the bitline without its switch, so its kTC is left out
@@ -25,31 +28,60 @@ cphotodiode bitline 0 20f
 cbus bus 0 2p
 cdec dec 0 5f
 
-* dc path across the feedback capacitor, kept out of the noise
-rdc bitline out 1g noisy=0
+* dc path across the feedback capacitor for the operating point
+* A 1e12 H choke is a short at dc and open in the band, and makes no noise. Its resonance
+* with Cf lies near 1 Hz, so nothing inside 1 kHz to 1 GHz is shunted.
+ldc bitline out 1e12
 
-xdut vdd 0 iref vref bitline bitline out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec channel_core
+xdut vdd 0 iref vref bitline bitline out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel_core
 
-* the dc path is 1 GOhm, so the summing node's junction leakage at 105 C (about 10 pA)
-* moves the read level by about 10 mV, and its pole with Cf sits near 8 Hz, below the band;
-* gmin well below it, or it shifts the read operating point
 .option gmin=1e-15
 
 .control
+set wr_singlescale
+set wr_vecnames
+
+* codes 1, 16 and 30: the DAC's gate bias reaches the output in proportion to the
+* difference of the two sides' unit counts, which is smallest at 16
+alterparam code=1
+reset
 op
 let read_level_v = v(out)
 echo "read_level_v = $&read_level_v"
 noise v(bus) vvref dec 20 1k 1g 1
-
-* device densities for the noise of each group
 setplot noise1
-set wr_singlescale
-set wr_vecnames
-wrdata noise_density.dat all
-
+wrdata noise_density_code1.dat all
 setplot noise2
-* onoise_total is already the rms value
-let noise_mv = onoise_total * 1000
+let noise_code = onoise_total * 1000
+set noise_code1 = "$&noise_code"
+
+alterparam code=16
+reset
+noise v(bus) vvref dec 20 1k 1g 1
+setplot noise3
+wrdata noise_density_code16.dat all
+setplot noise4
+let noise_code = onoise_total * 1000
+set noise_code16 = "$&noise_code"
+
+alterparam code=30
+reset
+noise v(bus) vvref dec 20 1k 1g 1
+setplot noise5
+wrdata noise_density_code30.dat all
+setplot noise6
+let noise_code = onoise_total * 1000
+set noise_code30 = "$&noise_code"
+
+* the largest of the three, since every column may land on any code
+let codes = vector(3)
+let codes[0] = $noise_code1
+let codes[1] = $noise_code16
+let codes[2] = $noise_code30
+let noise_mv = vecmax(codes)
+echo "noise_code1_mv = $noise_code1"
+echo "noise_code16_mv = $noise_code16"
+echo "noise_code30_mv = $noise_code30"
 echo "noise_mv = $&noise_mv"
 .endc
 .end

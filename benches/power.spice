@@ -22,6 +22,7 @@ rtrim2 trim0_source trim2 100
 rtrim1 trim0_source trim1 100
 rtrim0 trim0_source trim0 100
 vcmp cmp_clk 0 0
+vbias_fast bias_fast 0 0
 
 * row timing, a full-scale row from 4.5 us
 vrst rst_source 0 pulse({vdd} 0 1.1u 2n 2n {3.4u-2n} {period})
@@ -34,7 +35,7 @@ ipd photodiode 0 pulse(0 {qpix/tpulse} {period+0.6u} 1n 1n {tpulse-1n} 1)
 
 xpixel bitline word photodiode pixel
 xload bitline bus column_load
-xdut vdd 0 iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec channel
+xdut vdd 0 iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel
 cdec dec 0 5f
 
 * KLU for the transient, it breaks only .noise

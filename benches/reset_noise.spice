@@ -15,10 +15,11 @@ vtrim0 trim0 0 0
 vrst rst 0 {vdd}
 vsample sample 0 {vdd}
 vcmp cmp_clk 0 0
+vbias_fast bias_fast 0 0
 cbitline bitline 0 665.6f
 cbus bus 0 2p
 cdec dec 0 5f
-xdut vdd 0 iref vref bitline bitline out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec channel_core
+xdut vdd 0 iref vref bitline bitline out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel_core
 
 .control
 op

@@ -18,6 +18,7 @@ rtrim1 0 trim1 100
 rtrim0 0 trim0 100
 rsample high sample 100
 rcmp 0 cmp_clk 100
+rbias_fast 0 bias_fast 100
 vrst rst_source 0 pwl(0 {vdd} 1.5u {vdd} 1.5001u 0)
 rrst rst_source rst 100
 
@@ -26,7 +27,7 @@ vword word 0 0
 xpixel bitline word photodiode pixel
 xload bitline bus column_load
 itest 0 bitline pwl(0 0 0.5u 0 0.51u 1u 1u 1u 1.01u 0)
-xdut vdd 0 iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec channel
+xdut vdd 0 iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel
 
 * KLU for the transient, it breaks only .noise
 * reltol of 1e-3 leaves about 0.3 mV of solver noise on the release step, 1e-5 settles it.

@@ -20,6 +20,7 @@ vtrim0 trim0 0 0
 vrst rst 0 {rst_level*vdd}
 vsample sample 0 {sample_level*vdd}
 vcmp cmp_clk 0 0
+vbias_fast bias_fast 0 0
 
 * summing node loads
 cbitline bitline 0 665.6f
@@ -29,13 +30,11 @@ cdec dec 0 5f
 
 * loop broken at the OTA's inverting gate
 vinject ota_inn bitline dc 0 ac 1
-rdc bitline out 1g noisy=0
+* dc path across the feedback capacitor, a 1e12 H choke: a short at dc, open above a few hertz
+ldc bitline out 1e12
 
-xdut vdd 0 iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec channel_core
+xdut vdd 0 iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel_core
 
-* the dc path is 1 GOhm, so the summing node's junction leakage at 105 C (about 10 pA)
-* moves the read level by about 10 mV, and its pole with Cf sits near 8 Hz, below the band;
-* gmin well below it, or it shifts the read operating point
 .option gmin=1e-15
 
 .control

@@ -24,11 +24,12 @@ rtrim0 trim0_source trim0 100
 rrst vdd rst 100
 rsample vdd sample 100
 vcmp cmp_clk 0 0
+rbias_fast vdd bias_fast 100
 vword word 0 0
 
 xpixel bitline word photodiode pixel
 xload bitline bus column_load
-xdut vdd_channel 0 iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec channel
+xdut vdd_channel 0 iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel
 cdec dec 0 5f
 
 * the corner's values, for the control block

@@ -6,12 +6,12 @@
 .include bus_buffer.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.subckt channel vdd vss iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec
-xcore vdd vss iref vref bitline bitline out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec channel_core
+.subckt channel vdd vss iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec
+xcore vdd vss iref vref bitline bitline out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel_core
 .ends
 
 * the OTA's inverting gate and output are pins here so the loop-gain and noise benches can reach them
-.subckt channel_core vdd vss iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk dec
+.subckt channel_core vdd vss iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec
 
 * logic drivers
 xbuf_trim4 trim4 vss vss vdd vdd trim_buffered4 sky130_fd_sc_hd__buf_2
@@ -23,6 +23,7 @@ xbuf_rst rst vss vss vdd vdd rst_buffered sky130_fd_sc_hd__buf_2
 * sample drives both hold gates and their inverters
 xbuf_sample sample vss vss vdd vdd sample_buffered sky130_fd_sc_hd__buf_4
 xbuf_cmp_clk cmp_clk vss vss vdd vdd cmp_clk_buffered sky130_fd_sc_hd__buf_2
+xbuf_bias_fast bias_fast vss vss vdd vdd bias_fast_buffered sky130_fd_sc_hd__buf_2
 xbuf_dec dec_latched vss vss vdd vdd dec sky130_fd_sc_hd__buf_2
 
 * charge amplifier

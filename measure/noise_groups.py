@@ -1,4 +1,4 @@
-"""Output noise of each device group, from the noise bench's ngspice noise1 densities."""
+"""Output noise of each device group at the trim code with the most noise, from the noise bench's ngspice noise1 densities."""
 
 import os
 import re
@@ -33,11 +33,18 @@ GROUPS = [
 # so its noise is one group with no split by device
 EXTRACTED_OTA = re.compile(r"^xota\.x\d+(\.|$)")
 
+# the trim DAC's only resistor is the filter on its gate bias
+DAC_FILTER = "xtrim."
 
-def group_of(path):
+CODES = (1, 16, 30)
+
+
+def group_of(path, resistor=False):
     inner = path.split(".", 1)[1] if path.startswith("xdut.") else None
     if inner is None:
         return "bench"
+    if resistor and inner.startswith(DAC_FILTER):
+        return "dac_filter"
     if EXTRACTED_OTA.match(inner):
         return "ota"
     for group, prefixes in GROUPS:
@@ -47,15 +54,16 @@ def group_of(path):
 
 
 def device_columns(header):
+    """Each device's column, with its instance path and whether it is a resistor."""
     devices = {}
     for name in header:
         match = MOSFET.match(name)
         if match:
-            devices[name] = match.group("path")
+            devices[name] = (match.group("path"), False)
             continue
         match = RESISTOR.match(name)
         if match:
-            devices[name] = match.group("path").lstrip(".")
+            devices[name] = (match.group("path").lstrip("."), True)
     if not devices:
         raise RecordError("no device noise densities in the record")
     return devices
@@ -64,8 +72,8 @@ def device_columns(header):
 def group_noise(frequency, densities, devices):
     """Rms output noise of each group: the square root of its densities squared, integrated over frequency."""
     power = {}
-    for column, path in devices.items():
-        group = group_of(path)
+    for column, (path, resistor) in devices.items():
+        group = group_of(path, resistor)
         power[group] = power.get(group, 0.0) + float(np.trapezoid(densities[column] ** 2, frequency))
     return {group: np.sqrt(value) for group, value in power.items()}
 
@@ -77,9 +85,22 @@ def measure_record(path):
     return group_noise(columns["frequency"], columns, devices)
 
 
+def total(groups):
+    return float(np.sqrt(sum(value ** 2 for value in groups.values())))
+
+
+def worst_code(folder, codes=CODES):
+    """The code whose record holds the most noise, with its groups."""
+    if not codes:
+        raise RecordError("no trim codes to compare")
+    noise = {code: measure_record(os.path.join(folder, f"noise_density_code{code}.dat")) for code in codes}
+    code = max(noise, key=lambda key: total(noise[key]))
+    return code, noise[code]
+
+
 def main():
-    noise = measure_record(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_density.dat"))
-    print_figures(**{f"noise_{group}_mv": value * 1e3 for group, value in sorted(noise.items())})
+    code, noise = worst_code(os.environ.get("SIGNOFF_DIR", "."))
+    print_figures(noise_worst_code=code, **{f"noise_{group}_mv": value * 1e3 for group, value in sorted(noise.items())})
 
 
 if __name__ == "__main__":

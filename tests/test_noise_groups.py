@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.noise_groups import device_columns, group_of, measure_record
+from measure.noise_groups import device_columns, group_of, measure_record, worst_code
 from measure.waveform import RecordError, read_table
 
 PAIR = "onoise.m.xdut.xota.xina.msky130_fd_pr__nfet_01v8_lvt"
@@ -12,11 +12,15 @@ BENCH_RESISTOR_THERMAL = "onoise_rvref_thermal"
 BAND = 1e9 - 1e3
 
 
-def record(tmp_path, pair=1e-8, source=2e-8, resistor=0.0):
+DAC_FILTER = "onoise_r.xdut.xtrim.xfilter.xsky130_fd_pr__res_xhigh_po_0p35.r0"
+
+
+def record(tmp_path, pair=1e-8, source=2e-8, resistor=0.0, name="noise_density.dat", filter_resistor=0.0):
     frequency = np.logspace(3, 9, 121)
-    header = ["frequency", "frequency", "inoise_spectrum", PAIR, PAIR_FLICKER, SOURCE, BENCH_RESISTOR, BENCH_RESISTOR_THERMAL]
-    rows = [[f, f, 0.0, pair, pair, source, resistor, resistor] for f in frequency]
-    path = tmp_path / "noise_density.dat"
+    header = ["frequency", "frequency", "inoise_spectrum", PAIR, PAIR_FLICKER, SOURCE, BENCH_RESISTOR, BENCH_RESISTOR_THERMAL,
+              DAC_FILTER]
+    rows = [[f, f, 0.0, pair, pair, source, resistor, resistor, filter_resistor] for f in frequency]
+    path = tmp_path / name
     path.write_text(" ".join(header) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
     return str(path)
 
@@ -45,12 +49,42 @@ def test_parts_of_a_device_are_not_counted_again(tmp_path):
     devices = device_columns(read_table(record(tmp_path))[0])
     assert PAIR_FLICKER not in devices
     assert BENCH_RESISTOR_THERMAL not in devices
-    assert set(devices) == {PAIR, SOURCE, BENCH_RESISTOR}
+    assert set(devices) == {PAIR, SOURCE, BENCH_RESISTOR, DAC_FILTER}
 
 
 def test_bench_resistors_are_their_own_group(tmp_path):
     noise = measure_record(record(tmp_path, resistor=1e-8))
     assert noise["bench"] == pytest.approx(1e-8 * np.sqrt(BAND), rel=1e-6)
+
+
+def test_trim_dac_resistor_is_the_filter(tmp_path):
+    noise = measure_record(record(tmp_path, filter_resistor=3e-8))
+    assert noise["dac_filter"] == pytest.approx(3e-8 * np.sqrt(BAND), rel=1e-6)
+    assert "trim_dac" not in noise
+    assert group_of("xdut.xtrim.x7", resistor=False) == "trim_dac"
+
+
+def codes(tmp_path, pairs):
+    for code, pair in pairs.items():
+        record(tmp_path, pair=pair, name=f"noise_density_code{code}.dat")
+    return str(tmp_path)
+
+
+@pytest.mark.parametrize("pairs, worst", [
+    ({1: 3e-8, 16: 1e-8, 30: 2e-8}, 1),
+    ({1: 1e-8, 16: 2e-8, 30: 3e-8}, 30),
+    ({1: 2e-8, 16: 3e-8, 30: 1e-8}, 16),
+])
+def test_the_noisiest_code_is_reported(tmp_path, pairs, worst):
+    code, noise = worst_code(codes(tmp_path, pairs))
+    assert code == worst
+    assert noise["input_pair"] == pytest.approx(pairs[worst] * np.sqrt(BAND), rel=1e-6)
+
+
+def test_a_missing_code_fails(tmp_path):
+    folder = codes(tmp_path, {1: 1e-8, 16: 1e-8})
+    with pytest.raises(RecordError):
+        worst_code(folder)
 
 
 @pytest.mark.parametrize("path, group", [
