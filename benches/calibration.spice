@@ -17,27 +17,27 @@ vvref vref_source 0 0.75
 rvref vref_source vref 1k
 
 * rows after calibration
-* release with the word line low at 7.1 us and hold 2.9 us later, as a row does,
-* then a dark row: pixel reset from 10.5 us, release at 11.6 us, read from 11.9 us
-vrow_rst row_rst_source 0 pwl(0 {vdd} 7.1u {vdd} 7.102u 0 10.5u 0 10.502u {vdd} 11.6u {vdd} 11.602u 0)
+* release with the word line low at 9.1 us and hold 2.9 us later, as a row does,
+* then a dark row: pixel reset from 12.5 us, release at 13.6 us, read from 13.9 us
+vrow_rst row_rst_source 0 pwl(0 {vdd} 9.1u {vdd} 9.102u 0 12.5u 0 12.502u {vdd} 13.6u {vdd} 13.602u 0)
 rrow_rst row_rst_source row_rst 100
-vrow_sample row_sample_source 0 pwl(0 {vdd} 10u {vdd} 10.002u 0 10.5u 0 10.502u {vdd} 14.5u {vdd} 14.502u 0)
+vrow_sample row_sample_source 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 12.5u 0 12.502u {vdd} 16.5u {vdd} 16.502u 0)
 rrow_sample row_sample_source row_sample 100
-vword word_source 0 pwl(0 0 10.5u 0 10.505u {vdd} 11u {vdd} 11.005u 0 11.9u 0 11.905u {vdd})
+vword word_source 0 pwl(0 0 12.5u 0 12.505u {vdd} 13u {vdd} 13.005u 0 13.9u 0 13.905u {vdd})
 rword word_source word 100
 
 * channel, logic and column
 xpixel bitline word photodiode pixel
 xload bitline bus column_load
 xdut vdd 0 iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel
-xcontrol clk pwr_ok dec row_rst row_sample trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk cal_done cal_error jalcar_ctrl
+xcontrol clk pwr_ok dec row_rst row_sample trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk cal_done cal_error bias_fast jalcar_ctrl
 
 * KLU for the transient, it breaks only .noise
 .option klu
 
 .control
 save v(vdd) v(vref) v(bus) v(xdut.xcore.hold) v(xdut.xcore.ref_hold) v(xdut.xcore.sample_buffered) v(xdut.xcore.cmp_clk_buffered) v(xdut.xcore.rst_buffered) v(cal_done) v(cal_error) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 1n 15u 0 1n
+tran 1n 17u 0 1n
 
 * calibration time from supply valid
 let supply_share = v(vdd) / vecmax(v(vdd))
@@ -74,14 +74,15 @@ meas tran difference_during find hold_difference at=$&during_compare
 let kickback_mv = (difference_during - difference_before) * 1000
 
 * trimmed offset: the level after release with the word line low, then a dark row
-meas tran reset_level avg v(xdut.xcore.hold) from=6.85u to=7.05u
-meas tran trimmed_level avg v(xdut.xcore.hold) from=10.2u to=10.45u
-meas tran trimmed_bus avg v(bus) from=10.2u to=10.45u
-meas tran reference_level avg v(vref) from=10.2u to=10.45u
-meas tran dark_level avg v(xdut.xcore.hold) from=14.7u to=14.95u
+meas tran reset_level avg v(xdut.xcore.hold) from=8.85u to=9.05u
+meas tran trimmed_level avg v(xdut.xcore.hold) from=12.2u to=12.45u
+meas tran trimmed_bus avg v(bus) from=12.2u to=12.45u
+meas tran reference_level avg v(vref) from=12.2u to=12.45u
+meas tran dark_level avg v(xdut.xcore.hold) from=16.7u to=16.95u
 let offset_mv = (trimmed_level - reference_level) * 1000
 let release_step_mv = (trimmed_level - reset_level) * 1000
 let follower_shift_mv = (trimmed_level - trimmed_bus) * 1000
+let bus_dark_mv = (trimmed_bus - reference_level) * 1000
 let dark_step_mv = (dark_level - trimmed_level) * 1000
 
 * untrimmed offset: the level in reset at code 16 plus what the release adds,
@@ -101,6 +102,7 @@ echo "offset_mv = $&offset_mv"
 echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 echo "release_step_mv = $&release_step_mv"
 echo "follower_shift_mv = $&follower_shift_mv"
+echo "bus_dark_mv = $&bus_dark_mv"
 echo "dark_step_mv = $&dark_step_mv"
 echo "kickback_mv = $&kickback_mv"
 echo "trim_code = $&trim_code"

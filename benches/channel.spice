@@ -33,7 +33,7 @@ ipd photodiode 0 pulse(0 {qpix/tpulse} 15.1u 1n 1n {tpulse-1n} 1)
 xpixel bitline word photodiode pixel
 xload bitline bus column_load
 xdut vdd 0 iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel
-xcontrol clk pwr_ok dec row_rst row_sample trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk cal_done cal_error jalcar_ctrl
+xcontrol clk pwr_ok dec row_rst row_sample trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk cal_done cal_error bias_fast jalcar_ctrl
 
 * KLU for the transient, it breaks only .noise
 .option klu

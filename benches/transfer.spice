@@ -20,14 +20,15 @@ rtrim3 trim0_source trim3 100
 rtrim2 trim0_source trim2 100
 rtrim1 trim0_source trim1 100
 rtrim0 trim0_source trim0 100
-vrst rst_source 0 pwl(0 {vdd} 1.6u {vdd} 1.602u 0)
+vrst rst_source 0 pwl(0 {vdd} 1.6u {vdd} 1.602u 0 5.7u 0 5.702u {vdd})
 rrst rst_source rst 100
 vsample sample_source 0 pwl(0 {vdd} 5.5u {vdd} 5.502u 0)
 rsample sample_source sample 100
 vcmp cmp_clk 0 0
 vbias_fast bias_fast 0 0
 
-* one row: pixel reset, integration, read
+* one row: pixel reset, integration, read, then the held level through the
+* converter's 1.5 us window with the amplifier reset one clock behind the hold
 vword word_source 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 2u 0 2.005u {vdd})
 rword word_source word 100
 ipd photodiode 0 pulse(0 {qpix/tpulse} 1.1u 1n 1n {tpulse-1n} 10u)
@@ -50,7 +51,7 @@ let swing_first = settled - start
 let qnew = 10f * 0.5 / swing_first
 alterparam qpix = $&qnew
 reset
-tran 1n 5.6u 0 1n
+tran 1n 7.1u 0 1n
 
 set wr_singlescale
 set wr_vecnames

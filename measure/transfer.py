@@ -1,4 +1,5 @@
-"""Row transfer time: word line at 50% to the last exit of the bus from final +/- swing/512, and the drift of the held level before the hold."""
+"""Row transfer time: word line at 50% to the last exit of the bus from final +/- swing/512; the drift of the held level
+before the hold, and its droop through the converter's window after it."""
 
 import os
 import sys
@@ -11,6 +12,8 @@ SETTLED_BAND = 1 / 512
 FINAL_BEFORE_HOLD = 10e-9
 SMALLEST_SWING = 1e-3
 DRIFT_SPAN = 1e-6
+CONVERTER_WINDOW = 1.5e-6
+HOLD_SETTLE = 20e-9
 
 
 def hold_instant(time, sample):
@@ -67,6 +70,14 @@ def drift(time, held, sample, span=DRIFT_SPAN):
     return slope
 
 
+def droop(time, held, sample, window=CONVERTER_WINDOW):
+    """Change of the held level from just after the hold opens to the end of the converter's window, in V."""
+    opened = hold_instant(time, sample)
+    if window <= HOLD_SETTLE:
+        raise RecordError(f"a window of {window:.4g} s ends before the hold has settled")
+    return value_at(time, held, opened + window) - value_at(time, held, opened + HOLD_SETTLE)
+
+
 def main():
     record = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "transfer.dat")
     columns = read_record(record, ["v(bus)", "v(xdut.xcore.hold)", "v(word)", "v(sample)"])
@@ -80,6 +91,7 @@ def main():
         bus_swing_v=bus_swing,
         hold_row_time_us=hold_settle * 1e6,
         drift_mv_per_us=drift(time, hold, sample) * 1e3 / 1e6,
+        droop_mv=droop(time, hold, sample) * 1e3,
     )
 
 

@@ -7,7 +7,8 @@ from model.parameters import need
 
 SUPPLY_VALID = 0.95
 SYNCHRONISER_CLOCKS = 2
-WAIT_CLOCKS = 10
+WAIT_CLOCKS = 20
+BYPASS_CLOCKS = 16
 TRIAL_CLOCKS = 3
 CALIBRATION_CLOCKS = SYNCHRONISER_CLOCKS + WAIT_CLOCKS + TRIM_BITS * TRIAL_CLOCKS
 RAMPS = (1e-6, 1e-5, 1e-4, 1e-3, 1e-2)
@@ -31,7 +32,8 @@ class Calibration:
 
 
 def bias_wait(params):
-    return WAIT_CLOCKS / params.clock_hz
+    """Time from the first clock of the wait until bias_fast opens the bypass of the DAC's bias filter."""
+    return BYPASS_CLOCKS / params.clock_hz
 
 
 def calibrate(params, ramp):
@@ -46,7 +48,7 @@ def calibrate(params, ramp):
     # after it; the times take that late case
     first_trial = supply_valid + (SYNCHRONISER_CLOCKS + WAIT_CLOCKS) * period
 
-    # the bias must be ready within the logic's own wait, with the synchroniser's
+    # the bias must be ready before the bypass opens, with the synchroniser's
     # clocks kept as margin
     bias_settled = params.startup_s <= bias_wait(params)
 

@@ -167,7 +167,7 @@ def calibration_record(params, path, command):
             ["trim code", str(first.code)],
             ["cal_error", "high" if first.cal_error else "low"],
             ["residual offset at the hold", f"{millivolts(first.residual)} mV"],
-            ["bias wait of the logic", f"{microseconds(calibration.bias_wait(params))} us"],
+            ["bias wait with the filter bypassed", f"{microseconds(calibration.bias_wait(params))} us"],
         ],
         [60, 40],
     )
@@ -181,8 +181,9 @@ def calibration_record(params, path, command):
     lines.append("")
     if unsettled:
         lines.append(
-            f"The bias start-up of {microseconds(params.startup_s)} us is longer than the logic's wait of "
-            f"{microseconds(calibration.bias_wait(params))} us, so the first trial decides on an unsettled bias."
+            f"The bias start-up of {microseconds(params.startup_s)} us is longer than the "
+            f"{microseconds(calibration.bias_wait(params))} us for which the logic bypasses the DAC's bias filter, "
+            f"so the first trial decides on an unsettled bias."
         )
         lines.append("")
     if first.cal_error:

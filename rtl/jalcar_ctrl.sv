@@ -9,13 +9,20 @@ module jalcar_ctrl (
   output logic       sample,
   output logic       cmp_clk,
   output logic       cal_done,
-  output logic       cal_error
+  output logic       cal_error,
+  output logic       bias_fast
 );
 
-  localparam int WAIT_CLOCKS  = 10;
-  localparam int TRIAL_CLOCKS = 3;
-  localparam logic [3:0] WAIT_LAST    = 4'(WAIT_CLOCKS - 1);
-  localparam logic [3:0] COMPARE_STEP = 4'(TRIAL_CLOCKS - 1);
+  // The DAC's filtered gate bias charges through its bypass while bias_fast
+  // is high. The bypass opens BYPASS_CLOCKS into the bias wait, and the rest
+  // of the wait lets the output settle from the step that opening leaves,
+  // so the search nulls that step.
+  localparam int WAIT_CLOCKS   = 20;
+  localparam int BYPASS_CLOCKS = 16;
+  localparam int TRIAL_CLOCKS  = 3;
+  localparam logic [4:0] WAIT_LAST    = 5'(WAIT_CLOCKS - 1);
+  localparam logic [4:0] BYPASS_END   = 5'(BYPASS_CLOCKS);
+  localparam logic [4:0] COMPARE_STEP = 5'(TRIAL_CLOCKS - 1);
   localparam logic [4:0] TRIM_START   = 5'b10000;
 
   typedef enum logic [1:0] {
@@ -28,7 +35,7 @@ module jalcar_ctrl (
   logic       ready;
 
   state_t     state, state_next;
-  logic [3:0] count, count_next;
+  logic [4:0] count, count_next;
   logic [4:0] trial_bit, trial_bit_next;
   logic [4:0] trim_next;
   logic       compare;
@@ -48,7 +55,7 @@ module jalcar_ctrl (
   // sequence
   always_comb begin
     state_next     = state;
-    count_next     = count + 4'd1;
+    count_next     = count + 5'd1;
     trial_bit_next = trial_bit;
     trim_next      = trim;
 
@@ -56,13 +63,13 @@ module jalcar_ctrl (
       WAIT: begin
         if (count == WAIT_LAST) begin
           state_next = TRIAL;
-          count_next = 4'd0;
+          count_next = 5'd0;
         end
       end
 
       TRIAL: begin
         if (count == COMPARE_STEP) begin
-          count_next     = 4'd0;
+          count_next     = 5'd0;
           trial_bit_next = trial_bit >> 1;
           // dec high means the held level is above ref_hold, so drop the bit
           trim_next      = (dec ? trim & ~trial_bit : trim) | trial_bit_next;
@@ -79,12 +86,13 @@ module jalcar_ctrl (
   always_ff @(posedge clk or negedge pwr_ok) begin
     if (!pwr_ok) begin
       state     <= WAIT;
-      count     <= 4'd0;
+      count     <= 5'd0;
       trial_bit <= TRIM_START;
       trim      <= TRIM_START;
       compare   <= 1'b0;
       cal_done  <= 1'b0;
       cal_error <= 1'b0;
+      bias_fast <= 1'b1;
     end else if (ready) begin
       state     <= state_next;
       count     <= count_next;
@@ -93,6 +101,7 @@ module jalcar_ctrl (
       compare   <= state_next == TRIAL && count_next == COMPARE_STEP;
       cal_done  <= state_next == DONE;
       cal_error <= state_next == DONE && (trim_next == 5'd0 || trim_next == 5'd31);
+      bias_fast <= state_next == WAIT && count_next < BYPASS_END;
     end
   end
 

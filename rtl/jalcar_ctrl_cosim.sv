@@ -2,14 +2,14 @@
 // through exactly one input vector and one output vector.
 module jalcar_ctrl_cosim (
   input  logic [4:0] inputs,
-  output logic [9:0] outputs
+  output logic [10:0] outputs
 );
 
   // The shim reports nothing before its first input event and XSPICE starts
-  // every output at zero. The bits that reset high (sample, rst, trim[4])
+  // every output at zero. The bits that reset high (bias_fast, sample, rst, trim[4])
   // are therefore sent inverted and inverted back on the d_cosim instance,
   // so the operating point already shows the reset state.
-  localparam logic [9:0] RESET_HIGH = 10'b00_0111_0000;
+  localparam logic [10:0] RESET_HIGH = 11'b100_0111_0000;
 
   logic [4:0] trim;
   logic       rst;
@@ -17,6 +17,7 @@ module jalcar_ctrl_cosim (
   logic       cmp_clk;
   logic       cal_done;
   logic       cal_error;
+  logic       bias_fast;
 
   jalcar_ctrl control (
     .clk        (inputs[0]),
@@ -29,9 +30,10 @@ module jalcar_ctrl_cosim (
     .sample     (sample),
     .cmp_clk    (cmp_clk),
     .cal_done   (cal_done),
-    .cal_error  (cal_error)
+    .cal_error  (cal_error),
+    .bias_fast  (bias_fast)
   );
 
-  assign outputs = {cal_error, cal_done, cmp_clk, sample, rst, trim} ^ RESET_HIGH;
+  assign outputs = {bias_fast, cal_error, cal_done, cmp_clk, sample, rst, trim} ^ RESET_HIGH;
 
 endmodule

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.linearity import held_levels, inl_percent
-from measure.transfer import drift, row_time
+from measure.transfer import drift, droop, row_time
 from measure.waveform import RecordError, read_record
 
 STEP = 1e-9
@@ -95,6 +95,44 @@ def test_drift_window_before_the_record_fails():
         drift(time, hold, sample, span=5e-6)
     with pytest.raises(RecordError):
         drift(time, hold, 1.8 - sample)
+
+
+def held_row(slope, pedestal=0.0, hold_at=3e-6, end=5e-6):
+    # settled row, then a pedestal as the hold opens and a linear droop after it
+    time = np.arange(0, end, STEP)
+    sample = np.where(time >= hold_at, 0.0, 1.8)
+    after = np.clip(time - hold_at, 0, None)
+    hold = 1.25 + np.where(time >= hold_at, pedestal + slope * after, 0.0)
+    return time, hold, sample
+
+
+def test_droop_is_the_change_over_the_window():
+    time, hold, sample = held_row(0.1e-3 / 1e-6)
+    assert droop(time, hold, sample) == pytest.approx(0.1e-3 * 1.48, rel=0.01)
+
+
+def test_droop_doubles_and_keeps_its_sign():
+    time, hold, sample = held_row(0.1e-3 / 1e-6)
+    _, faster, _ = held_row(0.2e-3 / 1e-6)
+    _, falling, _ = held_row(-0.1e-3 / 1e-6)
+    assert droop(time, faster, sample) / droop(time, hold, sample) == pytest.approx(2.0, rel=0.01)
+    assert droop(time, falling, sample) == pytest.approx(-0.1e-3 * 1.48, rel=0.01)
+
+
+def test_droop_leaves_out_the_pedestal_and_the_row_before():
+    time, hold, sample = held_row(0.0, pedestal=2e-3)
+    assert droop(time, hold, sample) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_droop_past_the_record_or_on_the_wrong_edge_fails():
+    time, hold, sample = held_row(0.1e-3 / 1e-6, end=4e-6)
+    with pytest.raises(RecordError):
+        droop(time, hold, sample)
+    time, hold, sample = held_row(0.1e-3 / 1e-6)
+    with pytest.raises(RecordError):
+        droop(time, hold, 1.8 - sample)
+    with pytest.raises(RecordError):
+        droop(time, hold, sample, window=10e-9)
 
 
 def line(rows=9, slope=0.0625, intercept=0.1):

@@ -227,19 +227,19 @@ def test_too_few_columns_fail(params):
 
 # calibration timing
 
-def test_calibration_takes_27_clocks(params):
+def test_calibration_takes_37_clocks(params):
     run = calibration.calibrate(params, 1e-6)
     assert run.supply_valid == pytest.approx(0.95e-6)
-    assert run.done_after_valid == pytest.approx(5.4e-6)
-    assert run.done == pytest.approx(6.35e-6)
+    assert run.done_after_valid == pytest.approx(7.4e-6)
+    assert run.done == pytest.approx(8.35e-6)
     assert run.bias_ready == pytest.approx(1.45e-6)
     faster = calibration.calibrate(dataclasses.replace(params, clock_hz=10e6), 1e-6)
-    assert faster.done_after_valid == pytest.approx(2.7e-6)
+    assert faster.done_after_valid == pytest.approx(3.7e-6)
 
 
-def test_bias_must_settle_within_the_wait(params):
-    assert calibration.calibrate(dataclasses.replace(params, startup_s=2.0e-6), 1e-6).bias_settled
-    assert not calibration.calibrate(dataclasses.replace(params, startup_s=2.1e-6), 1e-6).bias_settled
+def test_bias_must_settle_before_the_bypass_opens(params):
+    assert calibration.calibrate(dataclasses.replace(params, startup_s=3.2e-6), 1e-6).bias_settled
+    assert not calibration.calibrate(dataclasses.replace(params, startup_s=3.3e-6), 1e-6).bias_settled
 
 
 def test_sweep_covers_the_ramps(params):
@@ -429,7 +429,7 @@ def test_offset_record_reports_cal_errors_and_the_limit(params):
 
 
 def test_calibration_record_reports_a_slow_bias(params):
-    slow = dataclasses.replace(params, startup_s=6e-6, clock_hz=2e6)
+    slow = dataclasses.replace(params, startup_s=9e-6, clock_hz=2e6)
     text = records.calibration_record(slow, "slow.json", "python3 -m model records calibration slow.json")
     assert "unsettled bias" in text
     assert "misses the 10 us limit" in text

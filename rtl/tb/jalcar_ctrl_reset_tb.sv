@@ -17,6 +17,7 @@ module jalcar_ctrl_reset_tb;
   logic       cmp_clk;
   logic       cal_done;
   logic       cal_error;
+  logic       bias_fast;
 
   jalcar_ctrl control (
     .clk        (clk),
@@ -29,15 +30,16 @@ module jalcar_ctrl_reset_tb;
     .sample     (sample),
     .cmp_clk    (cmp_clk),
     .cal_done   (cal_done),
-    .cal_error  (cal_error)
+    .cal_error  (cal_error),
+    .bias_fast  (bias_fast)
   );
 
   int unknown_outputs = 0;
 
   task automatic count_unknown();
-    logic [9:0] outputs;
+    logic [10:0] outputs;
 
-    outputs = {cal_error, cal_done, cmp_clk, sample, rst, trim};
+    outputs = {bias_fast, cal_error, cal_done, cmp_clk, sample, rst, trim};
     foreach (outputs[index])
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) unknown_outputs++;
   endtask
@@ -65,10 +67,10 @@ module jalcar_ctrl_reset_tb;
       count_unknown();
     end
 
-    // pwr_ok rises, then forty clocks through the search and readout
+    // pwr_ok rises, then fifty clocks through the search and readout
     pwr_ok = 1'b1;
     #1 count_unknown();
-    repeat (40) begin
+    repeat (50) begin
       @(negedge clk) #30;
       count_unknown();
       row_rst = !row_rst;

@@ -7,8 +7,10 @@ module jalcar_ctrl_tb;
   localparam realtime TIME_LIMIT = 5ms;
 
   // search schedule in rising clock edges after pwr_ok rises
-  // The reset synchroniser takes two clocks before the ten of the bias wait.
-  localparam int FIRST_TRIAL  = 12;
+  // The reset synchroniser takes two clocks before the twenty of the bias wait,
+  // and the bypass of the DAC's bias filter opens sixteen clocks into the wait.
+  localparam int BYPASS_OPEN  = 18;
+  localparam int FIRST_TRIAL  = 22;
   localparam int TRIAL_CLOCKS = 3;
   localparam int TRIALS       = 5;
   localparam int DONE_CLOCK   = FIRST_TRIAL + TRIALS * TRIAL_CLOCKS;
@@ -27,6 +29,7 @@ module jalcar_ctrl_tb;
   logic       cmp_clk;
   logic       cal_done;
   logic       cal_error;
+  logic       bias_fast;
 
   real offset_mv = 0.0;
   real step_mv = NOMINAL_STEP_MV;
@@ -43,7 +46,8 @@ module jalcar_ctrl_tb;
     .sample     (sample),
     .cmp_clk    (cmp_clk),
     .cal_done   (cal_done),
-    .cal_error  (cal_error)
+    .cal_error  (cal_error),
+    .bias_fast  (bias_fast)
   );
 
   analog_model analog (
@@ -110,9 +114,9 @@ module jalcar_ctrl_tb;
 
   task automatic check_reset(input string when);
     if (trim !== 5'd16 || rst !== 1'b1 || sample !== 1'b1 || cmp_clk !== 1'b0
-        || cal_done !== 1'b0 || cal_error !== 1'b0)
-      fail($sformatf("outputs not at reset %s (trim %b, rst %b, sample %b, cmp_clk %b, cal_done %b, cal_error %b)",
-                     when, trim, rst, sample, cmp_clk, cal_done, cal_error));
+        || cal_done !== 1'b0 || cal_error !== 1'b0 || bias_fast !== 1'b1)
+      fail($sformatf("outputs not at reset %s (trim %b, rst %b, sample %b, cmp_clk %b, cal_done %b, cal_error %b, bias_fast %b)",
+                     when, trim, rst, sample, cmp_clk, cal_done, cal_error, bias_fast));
   endtask
 
   task automatic check_half(input bit second_half);
@@ -130,6 +134,8 @@ module jalcar_ctrl_tb;
         fail($sformatf("cmp_clk %b in the %s half of clock %0d", cmp_clk, half, clocks));
       if (cal_done !== 1'b0 || cal_error !== 1'b0)
         fail($sformatf("cal_done %b, cal_error %b in clock %0d of the search", cal_done, cal_error, clocks));
+      if (bias_fast !== (clocks < BYPASS_OPEN))
+        fail($sformatf("bias_fast %b in the %s half of clock %0d", bias_fast, half, clocks));
     end else begin
       if (cal_done !== 1'b1)
         fail($sformatf("cal_done %b in clock %0d", cal_done, clocks));
@@ -137,6 +143,8 @@ module jalcar_ctrl_tb;
         fail($sformatf("rst %b, sample %b with row_rst %b, row_sample %b in readout", rst, sample, row_rst, row_sample));
       if (cmp_clk !== 1'b0)
         fail("cmp_clk high in readout");
+      if (bias_fast !== 1'b0)
+        fail("bias_fast high in readout");
     end
   endtask
 
@@ -358,9 +366,11 @@ module jalcar_ctrl_tb;
                 $dist_uniform(seed, 2000, 2900) / 1000.0,
                 $dist_uniform(seed, -3000, 3000) / 1000.0);
 
-    // dips in the bias wait, mid-trial, with cmp_clk high and in readout
+    // dips in the bias wait with the bypass closed and open, mid-trial, with cmp_clk high and in readout
     interrupt(20.0, 5);
     calibrate(-10.0, NOMINAL_STEP_MV, 0.6);
+    interrupt(-15.0, BYPASS_OPEN + 2);
+    calibrate(8.0, NOMINAL_STEP_MV, 0.6);
     interrupt(20.0, FIRST_TRIAL + 2 * TRIAL_CLOCKS + 1);
     calibrate(-25.0, NOMINAL_STEP_MV, 0.6);
     interrupt(-20.0, FIRST_TRIAL + 3 * TRIAL_CLOCKS + 2);
