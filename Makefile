@@ -42,7 +42,7 @@ unit: setup
 CHANNEL_RUN := build/signoff/jalcar.sim.channel/spec/channel/tt
 
 .PHONY: channel
-channel: setup rtl
+channel: setup rtl layout
 	signoff sim signoff/jalcar.toml channel --corner tt
 	PYTHONPATH=. python3 doc/plot_channel.py $(CHANNEL_RUN)/channel.dat build/channel_tt.png
 

@@ -39,7 +39,7 @@ xcontrol clk pwr_ok dec row_rst row_sample trim4 trim3 trim2 trim1 trim0 rst sam
 .option klu
 
 .control
-save v(vdd) v(bus) v(xdut.out) v(xdut.xcore.hold) v(xdut.xcore.ref_hold) v(word) v(rst) v(sample) v(cmp_clk) v(dec) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(vdd) v(bus) v(xdut.out) v(xdut.xcore.hold) v(xdut.xcore.ref_hold) v(word) v(rst) v(sample) v(cmp_clk) v(dec) v(cal_done) v(bias_fast) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 1n 19u 0 1n
 
 let done_share = v(cal_done) / vecmax(v(vdd))
@@ -52,6 +52,6 @@ echo "gain_uv_per_e = $&gain_uv_per_e"
 
 set wr_singlescale
 set wr_vecnames
-wrdata channel.dat v(vdd) v(bus) v(xdut.out) v(xdut.xcore.hold) v(xdut.xcore.ref_hold) v(word) v(rst) v(sample) v(cmp_clk) v(dec) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata channel.dat v(vdd) v(bus) v(xdut.out) v(xdut.xcore.hold) v(xdut.xcore.ref_hold) v(word) v(rst) v(sample) v(cmp_clk) v(dec) v(cal_done) v(bias_fast) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

@@ -15,7 +15,7 @@ TRIM_BITS = ["v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
 def main(record, picture):
     columns = read_record(record, [
         "v(vdd)", "v(bus)", "v(xdut.out)", "v(xdut.xcore.hold)", "v(xdut.xcore.ref_hold)",
-        "v(word)", "v(rst)", "v(sample)", "v(cmp_clk)", "v(dec)", "v(cal_done)", *TRIM_BITS,
+        "v(word)", "v(rst)", "v(sample)", "v(cmp_clk)", "v(dec)", "v(cal_done)", "v(bias_fast)", *TRIM_BITS,
     ])
     time = columns["time"] * 1e6
     supply = columns["v(vdd)"].max()
@@ -33,7 +33,7 @@ def main(record, picture):
     axes[1].set_ylim(-60, 60)
     axes[1].set_ylabel("hold - ref_hold, mV")
 
-    for offset, name in enumerate(["rst", "sample", "cmp_clk", "dec", "word", "cal_done"]):
+    for offset, name in enumerate(["bias_fast", "rst", "sample", "cmp_clk", "dec", "word", "cal_done"]):
         axes[2].plot(time, columns[f"v({name})"] / supply * 0.8 + 1.1 * offset, linewidth=0.8)
         axes[2].text(time[-1], 1.1 * offset + 0.3, f" {name}", fontsize=8, va="center")
     axes[2].set_yticks([])
