@@ -16,13 +16,13 @@ xpcb vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 
 xpnb vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1.75 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 ; 5 uA into the nfet cascode bias, in triode at ss_cold, which only moves vbnc
 xncb vbnc vbnc cascode_foot vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; wide so the sinks sit near 0.5 V, not at a full vgs
 xnfoot cascode_foot cascode_foot vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; replica of the tail reference under the cascode bias
-xpnt vbt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1.75 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 ; own 5 uA branch, so the tail reference never shares the high cascode stack
-xtref vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; tail reference at 5 uA, short so vbt starts fast
+xpnt vbt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1.75 nf=4 ad=13.92 as=13.92 pd=97.74 ps=97.74 ; own 10 uA branch, so the tail reference never shares the high cascode stack
+xtref vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 ; tail reference at 10 uA, whose lower mirror ratio halves its noise power in the tail; short so vbt starts fast
 
 * input pair and tail
-xtail tail vbt vss vss sky130_fd_pr__nfet_01v8 w=88 l=2 nf=4 ad=19.14 as=19.14 pd=133.74 ps=133.74 ; 8.8 x reference, 43 uA, 0.08 V or more above saturation
-xina drain_a inp tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=10.44 as=10.44 pd=73.74 ps=73.74 ; gm/Id near 22, 0.16 V across the tail at ss_cold, small gate because the trim nulls the offset
-xinb drain_b inn tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=10.44 as=10.44 pd=73.74 ps=73.74 ; matches xina
+xtail tail vbt vss vss sky130_fd_pr__nfet_01v8 w=123.2 l=2 nf=4 ad=26.796 as=26.796 pd=186.54 ps=186.54 ; 6.2 x reference, 62 uA, 0.08 V or more above saturation
+xina drain_a inp tail vss sky130_fd_pr__nfet_01v8_lvt w=67.2 l=0.5 nf=4 ad=14.616 as=14.616 pd=102.54 ps=102.54 ; gm/Id near 22, 0.16 V across the tail at ss_cold, wide enough to settle the 3.35 pF hold in the row
+xinb drain_b inn tail vss sky130_fd_pr__nfet_01v8_lvt w=67.2 l=0.5 nf=4 ad=14.616 as=14.616 pd=102.54 ps=102.54 ; matches xina
 
 * input cascodes
 * the pair's own output resistance would otherwise load the folding nodes, and vbnc puts its drains at 0.6 to 0.9 V
@@ -30,8 +30,8 @@ xica fold_a vbnc drain_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=2 ad=3.4
 xicb fold_b vbnc drain_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 ; matches xica
 
 * folding sources
-xsrca fold_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=218 l=1.75 nf=8 ad=39.5125 as=39.5125 pd=275.4 ps=275.4 ; 6.8 x reference, 33 uA, 1.75 um keeps the folding-node pole clear of the reset crossover
-xsrcb fold_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=218 l=1.75 nf=8 ad=39.5125 as=39.5125 pd=275.4 ps=275.4 ; matches xsrca
+xsrca fold_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=276 l=1.75 nf=16 ad=45.0225 as=45.0225 pd=315.72 ps=315.72 ; 8.6 x reference, 42 uA, 1.75 um keeps the folding-node pole clear of the reset crossover
+xsrcb fold_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=276 l=1.75 nf=16 ad=45.0225 as=45.0225 pd=315.72 ps=315.72 ; matches xsrca
 
 * pfet cascodes
 xcpa mir vbpc fold_a vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.75 nf=4 ad=7.83 as=7.83 pd=55.74 ps=55.74 ; about 7.5 uA a branch, lvt for gate room at 1.62 V

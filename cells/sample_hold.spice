@@ -1,12 +1,12 @@
 .subckt sample_hold vdd vss sample in hold
 
 * hold capacitor
-* 34.5 x 34.5 um gives 2.4 pF at typical; with the drawn OTA's folding nodes the reset loop
-* needs this much load for 60 degrees at ff_cold, and it lowers kT/C and the OTA noise bandwidth
-xch hold vss sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
+* 40.8 x 40.8 um gives 3.35 pF at typical. The OTA's output noise falls as its load grows,
+* and the OTA's input gm is scaled with the load to keep the row time
+xch hold vss sky130_fd_pr__cap_mim_m3_1 w=40.8 l=40.8
 
 * sampling gate
-* lvt pair so one device conducts over 0.7 V to 1.4 V at ss_cold, about 1 kOhm with 2 pF
+* lvt pair so one device conducts over 0.7 V to 1.4 V at ss_cold, about 1 kOhm with 3.35 pF
 xnsw in sample hold vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpsw in sample_b hold vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -589,6 +589,10 @@ def draw_ota():
     def space(width):
         return island(0, 0, "", sd=width)
 
+    def length(item):
+        count = len(item["nets"]) // 2
+        return (count + 1) * item["sd"] + count * item["l"]
+
     def shared(source, pairs):
         # finger pairs around a common drain, sources between the pairs
         nets = [source]
@@ -603,18 +607,18 @@ def draw_ota():
 
     # input quad (xina on A, xinb on B) over the two halves of xtail, with the output mirror
     # and boost pair below and the input cascodes (ABBA) and bias diodes above
-    tail = island(11, 2, shared("vss", [("vbt", "tail")] * 2))
+    tail = island(15.4, 2, shared("vss", [("vbt", "tail")] * 2))
     lower = [
-        dummy(12, 0.5, "vss", True), island(12, 0.5, "drain_a inp tail inn drain_b inn tail inp drain_a", True),
-        dummy(12, 0.5, "vss", True), tail,
+        dummy(16.8, 0.5, "vss", True), island(16.8, 0.5, "drain_a inp tail inn drain_b inn tail inp drain_a", True),
+        dummy(16.8, 0.5, "vss", True), tail,
         dummy(10, 1, "vss"), island(10, 1, "sinka vbnc mir"), island(10, 1, "out vbnc sinkb"), dummy(10, 1, "vss"),
         dummy(1.5, 4, "vss"), island(1.5, 4, "sinka mir vss mir sinkb"), dummy(1.5, 4, "vss"),
-        island(10, 2, "vss vbt vbt"),
+        island(10, 2, "vss vbt vbt vbt vss"),
     ]
     cascode = lambda nets: island(6, 0.25, nets, True, 0.6)
     upper = [
-        dummy(12, 0.5, "vss", True), island(12, 0.5, "drain_b inn tail inp drain_a inp tail inn drain_b", True),
-        dummy(12, 0.5, "vss", True), tail, island(10, 2, "vss cascode_foot cascode_foot"),
+        dummy(16.8, 0.5, "vss", True), island(16.8, 0.5, "drain_b inn tail inp drain_a inp tail inn drain_b", True),
+        dummy(16.8, 0.5, "vss", True), tail, island(10, 2, "vss cascode_foot cascode_foot"),
         dummy(6, 0.25, "vss", True, 0.6), cascode("drain_a vbnc fold_a"), cascode("drain_b vbnc fold_b"),
         cascode("fold_b vbnc drain_b"), cascode("fold_a vbnc drain_a"), dummy(6, 0.25, "vss", True, 0.6),
         dummy(1, 1, "vss"), island(1, 1, "boost_ref fold_a boost_tail fold_b vg_cpb"), dummy(1, 1, "vss"),
@@ -622,7 +626,8 @@ def draw_ota():
     ]
 
     # pfet cascodes (ABBA of finger pairs) with the boost capacitor, cascode bias and boost load, all lvt,
-    # then the folding sources (AABBBBAA twice, a dummy at each end) and the vbp branches
+    # then the folding sources in two equal rows (AABBBBAA twice, a dummy at each end) and the vbp branches.
+    # Two rows with a tap rung between them keep every source within the latch-up distance of a tap.
     pfet_cascode = lambda nets: island(9, 0.75, nets, True)
     cascodes = [
         island(10, 4, "vdd vg_cpb vdd vg_cpb vdd vg_cpb vdd", True), space(8.2),
@@ -633,10 +638,8 @@ def draw_ota():
         island(4, 1, "boost_ref boost_ref vdd boost_ref vg_cpb", True), dummy(4, 1, "vdd", True),
     ]
     folds = ["fold_a", "fold_b", "fold_b", "fold_a"] * 2
-    sources = [
-        island(16, 1.75, shared("vdd", [("vbp", "vbp"), ("vbp", "vbnc"), ("vbp", "vbt")])),
-        island(27.25, 1.75, "vdd vdd " + shared("vdd", [("vbp", net) for net in folds]) + " vdd vdd"),
-    ]
+    branches = island(16, 1.75, shared("vdd", [("vbp", "vbt"), ("vbp", "vbp"), ("vbp", "vbnc"), ("vbp", "vbt")]))
+    sources = island(17.25, 1.75, "vdd vdd " + shared("vdd", [("vbp", net) for net in folds]) + " vdd vdd")
 
     # rings from the bottom, channels of tracks and strips of islands alternating; "tap" is a tap rung.
     # a net listed twice in a channel takes its lower track from the strip below and its upper one from above
@@ -645,11 +648,12 @@ def draw_ota():
                ["vbp", "vbpc", "tap"], [bank[3]], ["vss", "vbn"], [bank[4]], ["vbpc", "boost_tail"], [bank[5]],
                ["vss", "vbn"], [bank[6]], ["boost_tail"]]),
         ("p", [["sinka", "sinkb", "mir", "out", "vbnc", "drain_a", "drain_b", "vss", "tap"], lower,
-               ["inp", "inn", "tail", "vbt", "inn", "inp"], upper,
+               ["inp", "inn", "tail", "tap", "vbt", "inn", "inp"], upper,
                ["tap", "vss", "drain_a", "drain_b", "fold_a", "vss", "fold_b", "vbnc", "cascode_foot", "boost_tail",
                 "boost_ref", "vg_cpb"]]),
         ("n", [["fold_a", "vdd", "fold_b"], cascodes,
-               ["mir", "out", "vbpc", "vg_cpb", "boost_ref", "fold_a", "vdd", "fold_b", "tap"], sources,
+               ["mir", "out", "vbpc", "vg_cpb", "boost_ref", "fold_a", "vdd", "fold_b", "tap"],
+               [space(length(branches)), sources], ["tap", "vbp", "fold_a", "vdd", "fold_b"], [branches, sources],
                ["tap", "vdd", "vbp", "vbnc", "vbt"]]),
     ]
     # x of the met3 trunk of every net with tracks in more than one channel
@@ -664,10 +668,6 @@ def draw_ota():
     sheet = Sheet("ota")
     w_tap = TAP_WIDTH
     pitch = 0.6
-
-    def length(item):
-        count = len(item["nets"]) // 2
-        return (count + 1) * item["sd"] + count * item["l"]
 
     def place(strip):
         # x of each island from the left end of the ring, wider gaps where lvt changes
