@@ -22,7 +22,7 @@ cfold_a fold_a 0 6f
 cfold_b fold_b 0 6f
 
 * hold capacitor, comparator and follower gates, wiring
-cload out 0 2.3p
+cload out 0 3.3p
 
 xdut vdd 0 iref inp inn out fold_a fold_b vbn ota
 

@@ -48,8 +48,8 @@ let reset_on_kohm = ((inn_driven - out_driven) - (inn_rest - out_rest)) / 1u / 1
 
 * release step at the OTA output
 * Leakage onto the summing node (the pixel's off access gate, the switch junctions) ramps
-* the output after the release, by about 0.6 mV/us at ss_hot. The settled ramp from 2 to
-* 3 us after the release is taken back to the release itself.
+* the output after the release, most at ss_hot. The settled ramp from 2 to 3 us after the
+* release is taken back to the release itself.
 meas tran before_release find v(xdut.out) at=1.45u
 meas tran early find v(xdut.out) at=3.5u
 meas tran late find v(xdut.out) at=4.5u

@@ -36,8 +36,8 @@ xhold vdd vss sample_buffered out hold sample_hold
 xref_hold vdd vss sample_buffered vref ref_hold sample_hold
 
 * output load while the hold is open
-* a second 2 pF keeps the OTA's load when sample is low, since a reset with the hold open
-* otherwise leaves 43 degrees of margin, and the delay cell opens the hold gate before the keeper closes
+* a second hold keeps the OTA's load when sample is low, since a reset with the hold open
+* otherwise loses the reset loop's margin, and the delay cell opens the hold gate before the keeper closes
 xkeeper_delay sample_buffered vss vss vdd vdd sample_delayed sky130_fd_sc_hd__dlygate4sd3_1
 xkeeper_inverter sample_delayed vss vss vdd vdd keep sky130_fd_sc_hd__inv_2
 xkeeper vdd vss keep out kept sample_hold

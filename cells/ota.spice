@@ -6,7 +6,7 @@ xstrap iref vbn sky130_fd_pr__res_generic_po w=0.33 l=0.33 ; one-square poly str
 
 * source gate bias
 xbp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=10 ad=5.22 as=5.22 pd=39.48 ps=39.48 ; 5 uA into the folding-source reference
-xpref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1.75 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 ; 5 uA, same length and finger width as the folding sources
+xpref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1.75 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 ; 5 uA, same length as the folding sources
 
 * pfet cascode bias
 xbc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=10 ad=5.22 as=5.22 pd=39.48 ps=39.48 ; 5 uA into the cascode reference

@@ -6,7 +6,8 @@
 xch hold vss sky130_fd_pr__cap_mim_m3_1 w=40.8 l=40.8
 
 * sampling gate
-* lvt pair so one device conducts over 0.7 V to 1.4 V at ss_cold, about 1 kOhm with 3.35 pF
+* lvt pair so one device conducts over 0.7 V to 1.4 V at ss_cold; a few kOhm with the hold
+* still tracks in nanoseconds
 xnsw in sample hold vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpsw in sample_b hold vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -30,7 +30,7 @@ Any charge error on the summing node reaches the output divided by Cf, so 1 fC i
 Read operating point through the 1 TOhm path
 --------------------------------------------
 
-The noise and stability benches found the OTA output at 0.12 V in the read configuration. ngspice's default gmin of 1 pS on every junction of the summing node competes with the 1 TOhm dc path across Cf. Both benches set gmin to 1e-15, and the read configuration then sits at its reset level.
+The noise and stability benches found the OTA output at 0.12 V in the read configuration. ngspice's default gmin of 1 pS on every junction of the summing node competes with the 1 GOhm dc path across Cf. Both benches set gmin to 1e-15, and the read configuration then sits at its reset level. That resistor's pole with Cf lay at 8 kHz, inside the noise band, and both benches now close the dc path with a noiseless 1e12 H choke instead.
 
 Reset phase margin with the hold open
 -------------------------------------
