@@ -17,7 +17,10 @@ vtrim2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vtrim3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vtrim4 trim4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
 
-xdac vdd 0 vbn trim4 trim3 trim2 trim1 trim0 fold_a fold_b trim_dac
+* filter bypass open, as after the bias wait
+vbias_fast bias_fast 0 0
+
+xdac vdd 0 vbn bias_fast trim4 trim3 trim2 trim1 trim0 fold_a fold_b trim_dac
 
 .control
 save i(vfold_a) i(vfold_b)

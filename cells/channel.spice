@@ -28,7 +28,7 @@ xbuf_dec dec_latched vss vss vdd vdd dec sky130_fd_sc_hd__buf_2
 
 * charge amplifier
 xota vdd vss iref vref ota_inn out fold_a fold_b vbn ota
-xtrim vdd vss vbn trim_buffered4 trim_buffered3 trim_buffered2 trim_buffered1 trim_buffered0 fold_a fold_b trim_dac
+xtrim vdd vss vbn bias_fast_buffered trim_buffered4 trim_buffered3 trim_buffered2 trim_buffered1 trim_buffered0 fold_a fold_b trim_dac
 xfeedback vdd vss rst_buffered bitline out vref feedback
 
 * hold and reference hold

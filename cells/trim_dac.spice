@@ -1,21 +1,50 @@
-.subckt trim_dac vdd vss vbn trim4 trim3 trim2 trim1 trim0 fold_a fold_b
+.subckt trim_dac vdd vss vbn bias_fast trim4 trim3 trim2 trim1 trim0 fold_a fold_b
 
 * unit gate bias
 * The units run at gm/Id near 7 from their own gate, which vbn cannot give, because the
 * bus sink on vbn needs a low saturation voltage. The folding nodes sit near vdd, so the units have the room.
-* Noise on vbd reaches both folding nodes and cancels except for the difference of their unit counts.
+* Noise on the gate bias reaches both folding nodes and cancels except for the difference of their unit counts,
+* so the diode feeds the unit gates (vbd) through a low-pass filter.
 xbias_ref bias_p vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=4 ad=2.61 as=2.61 pd=19.74 ps=19.74 ; four vbn fingers, 2 uA
 xbias_pd bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long pfet mirror for low noise
-xbias_pm vbd bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias_pm diode bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * eight units as a diode, so each unit carries 0.25 uA
-xbias_d0 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbias_d1 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbias_d2 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbias_d3 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbias_d4 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbias_d5 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbias_d6 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbias_d7 vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbias_d0 diode diode vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbias_d1 diode diode vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbias_d2 diode diode vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbias_d3 diode diode vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbias_d4 diode diode vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbias_d5 diode diode vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbias_d6 diode diode vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbias_d7 diode diode vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=13 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* gate bias filter
+* Sixteen 82 um bars of 2 kOhm/sq poly in series, 9.7 MOhm, with 1.75 pF and the units' 1.4 pF of gate put
+* the pole at 4.4 to 6.9 kHz over the corners. ngspice gives this resistor's body neither thermal noise nor
+* its temperature coefficient, so the benches leave out its kT/C on vbd (0.26 mV at the output at codes 1
+* and 30, ff_cold and 105 C) and its fall of 17 to 19 % at 105 C.
+xfilter0 diode filter1 vss sky130_fd_pr__res_xhigh_po_0p35 l=82
+xfilter1 filter1 filter2 vss sky130_fd_pr__res_xhigh_po_0p35 l=82
+xfilter2 filter2 filter3 vss sky130_fd_pr__res_xhigh_po_0p35 l=82
+xfilter3 filter3 filter4 vss sky130_fd_pr__res_xhigh_po_0p35 l=82
+xfilter4 filter4 filter5 vss sky130_fd_pr__res_xhigh_po_0p35 l=82
+xfilter5 filter5 filter6 vss sky130_fd_pr__res_xhigh_po_0p35 l=82
+xfilter6 filter6 filter7 vss sky130_fd_pr__res_xhigh_po_0p35 l=82
+xfilter7 filter7 filter8 vss sky130_fd_pr__res_xhigh_po_0p35 l=82
+xfilter8 filter8 filter9 vss sky130_fd_pr__res_xhigh_po_0p35 l=82
+xfilter9 filter9 filter10 vss sky130_fd_pr__res_xhigh_po_0p35 l=82
+xfilter10 filter10 filter11 vss sky130_fd_pr__res_xhigh_po_0p35 l=82
+xfilter11 filter11 filter12 vss sky130_fd_pr__res_xhigh_po_0p35 l=82
+xfilter12 filter12 filter13 vss sky130_fd_pr__res_xhigh_po_0p35 l=82
+xfilter13 filter13 filter14 vss sky130_fd_pr__res_xhigh_po_0p35 l=82
+xfilter14 filter14 filter15 vss sky130_fd_pr__res_xhigh_po_0p35 l=82
+xfilter15 filter15 vbd vss sky130_fd_pr__res_xhigh_po_0p35 l=82
+xfilter_cap vbd vss sky130_fd_pr__cap_mim_m3_1 w=12 l=72
+
+* filter bypass
+* closed through the bias wait, so the 3 pF reaches 1 mV of its final level 2.2 us after pwr_ok
+* lvt for its gate drive at 1.62 V and -40 C, where a regular nfet stays nearly off with vbd at 0.83 V
+xbypass diode bias_fast vbd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * binary sinks
 * 0.5 x 13 um units at 0.25 uA on vbd, 1, 2, 4, 8 and 16 of them, long for matching and low flicker noise

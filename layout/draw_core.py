@@ -11,6 +11,7 @@ LAYERS = {
     "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
     "capm": (89, 44), "polyshort": (66, 15), "dnwell": (64, 18),
+    "polyres": (66, 13), "urpm": (79, 20),
 }
 TEXTS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
@@ -146,6 +147,16 @@ class Sheet:
                 edge += l
         return Device(x, y, x1, y + w, l, centres, gates)
 
+    def resistor_bar(self, x, y, w, l):
+        # upright poly bar, its body from y to y + l, with a 0.19 x 2 um head contact under li at each end
+        middle = x + w / 2
+        self.rect("polyres", x, y, x + w, y + l)
+        self.rect("poly", x, y - 2.1, x + w, y + l + 2.1)
+        self.rect("licon", middle - 0.095, y - 2.02, middle + 0.095, y - 0.02)
+        self.rect("licon", middle - 0.095, y + l + 0.02, middle + 0.095, y + l + 2.02)
+        self.rect("li", x, y - 2.1, x + w, y + 0.06)
+        self.rect("li", x, y + l - 0.06, x + w, y + l + 2.1)
+
     def lvt(self, device):
         box = self.box(device.x0 - 0.18, device.y0 - 0.18, device.x1 + 0.18, device.y1 + 0.18)
         self.lvtn.insert(box.to_itype(self.layout.dbu))
@@ -251,8 +262,15 @@ def draw_trim_dac():
     INV_NW = 0.42
     INV_PW = 0.84
     INV_L = 0.15
+    BARS = 16
+    BAR_W = 0.35
+    BAR_L = 82.0
+    CAP_W = 12.0
+    CAP_L = 72.0
+    BYPASS_W = 2.0
+    BYPASS_L = 0.15
 
-    # drain of every unit, bottom row first: a bit, B for the vbd diode, D for a grounded dummy.
+    # drain of every unit, bottom row first: a bit, B for the bias diode, D for a grounded dummy.
     # bit 0 sits at the centre and every other unit has its partner mirrored through the centre
     UNIT_MAP = [
         "DDDDDDDDDDDDDDD",
@@ -261,8 +279,8 @@ def draw_trim_dac():
         "D4B434B234B434D",
         "DDDDDDDDDDDDDDD",
     ]
-    NETS = {"0": "tail0", "1": "tail1", "2": "tail2", "3": "tail3", "4": "tail4", "B": "vbd", "D": None}
-    COUNTS = {"tail0": 1, "tail1": 2, "tail2": 4, "tail3": 8, "tail4": 16, "vbd": 8}
+    NETS = {"0": "tail0", "1": "tail1", "2": "tail2", "3": "tail3", "4": "tail4", "B": "diode", "D": None}
+    COUNTS = {"tail0": 1, "tail1": 2, "tail2": 4, "tail3": 8, "tail4": 16, "diode": 8}
     rows, columns = len(UNIT_MAP), len(UNIT_MAP[0])
     drains = {(row, column): NETS[char] for row, line in enumerate(UNIT_MAP) for column, char in enumerate(line)}
     for net, count in COUNTS.items():
@@ -275,12 +293,12 @@ def draw_trim_dac():
     sd = 0.35
     height = 2 * sd + UNIT_L
     pitch_x = 1.4
-    tracks = ["vbd", "tail0", "tail1", "tail2", "tail3", "tail4"]
-    # a row of dummies needs no tracks above it
+    tracks = ["vbd", "diode", "tail0", "tail1", "tail2", "tail3", "tail4"]
+    # every row has a channel of tracks above it, used or not, so the dummy rows sit as far
+    # from the units as the unit rows sit from each other
     row_y = [0.0]
     for line in UNIT_MAP[:-1]:
-        above = 0.46 + 0.6 * len(tracks) + 0.4 if line.strip("D") else 0.3
-        row_y.append(snap(row_y[-1] + height + above + w_tap + 0.3))
+        row_y.append(snap(row_y[-1] + height + 0.46 + 0.6 * len(tracks) + 0.4 + w_tap + 0.3))
 
     def track_y(row, net):
         return row_y[row] + height + 0.46 + 0.6 * tracks.index(net)
@@ -297,9 +315,11 @@ def draw_trim_dac():
                 sheet.rect("li", unit.column - 0.085, yc - 0.085, unit.li0 + 0.2, yc + 0.085)
             continue
 
-        sheet.upright_gate(unit, track_y(row, "vbd"))
-        sheet.via1(unit.column, track_y(row, "vbd"))
-        taps.setdefault((row, "vbd"), []).append(unit.column)
+        # the diode's gates on its own drain track, every other gate on the filtered vbd
+        gate = "diode" if net == "diode" else "vbd"
+        sheet.upright_gate(unit, track_y(row, gate))
+        sheet.via1(unit.column, track_y(row, gate))
+        taps.setdefault((row, gate), []).append(unit.column)
 
         sheet.upright_drain(unit)
         stub = x + UNIT_W / 2
@@ -327,7 +347,7 @@ def draw_trim_dac():
         sheet.via1(bus_x[net], y)
         bus_span.setdefault(net, []).append(y)
 
-    # columns beside the buses: the vbd reference and the switches in p-taps, the mirror and the inverters in n-taps
+    # columns beside the buses: the bias reference and the switches in p-taps, the mirror and the inverters in n-taps
     p_left = bus_x[tracks[-1]] + 0.66
     switch_x = p_left + w_tap + 0.45
     nfet_x = switch_x + 3 * 0.7 + 2 * SWITCH_L + 0.6
@@ -338,7 +358,7 @@ def draw_trim_dac():
     n_right = max(pfet_x + 2 * 0.5 + INV_L + 0.35, mirror_x + MIRROR_W + 0.43) + w_tap
     edge = n_right + 0.5
 
-    # vbd reference: four vbn fingers into the pfet mirror
+    # bias reference: four vbn fingers into the pfet mirror
     ref_x = p_left + w_tap + 0.77
     line_x = ref_x + REF_W + 0.45
     y = bottom + w_tap + 0.4
@@ -370,16 +390,16 @@ def draw_trim_dac():
     sheet.rect("m1", column - 0.115, diode_gate[0], column + 0.115, output_gate[1])
     sheet.rect("m1", column - 0.115, diode.drain - 0.115, diode_pads[-1], diode.drain + 0.115)
 
-    # bias_p and vbd across the columns on met2
+    # bias_p and the diode across the columns on met2
     sheet.rect("m1", line_x - 0.15, diode.drain - 0.16, line_x + 0.15, fingers[-1][0].drain + 0.115)
     sheet.via1(line_x, diode.drain)
     sheet.via1(column, diode.drain)
     sheet.rect("m2", line_x - 0.16, diode.drain - 0.16, column + 0.16, diode.drain + 0.16)
     middle = mirror_x + MIRROR_W / 2
     sheet.via1(middle, output.drain)
-    sheet.via1(bus_x["vbd"], output.drain)
-    sheet.rect("m2", bus_x["vbd"] - 0.16, output.drain - 0.16, middle + 0.16, output.drain + 0.16)
-    bus_span["vbd"].append(output.drain)
+    sheet.via1(bus_x["diode"], output.drain)
+    sheet.rect("m2", bus_x["diode"] - 0.16, output.drain - 0.16, middle + 0.16, output.drain + 0.16)
+    bus_span["diode"].append(output.drain)
 
     # steering switches and bit inverters, one slice a bit
     slice_pitch = max(SWITCH_W) + max(INV_PW, INV_NW) + 0.6
@@ -423,6 +443,83 @@ def draw_trim_dac():
     sheet.tap_ring("n", n_left, bottom, n_right, ring_top)
     sheet.label("m1", n_right - w_tap / 2, (bottom + ring_top) / 2, "vdd")
     sheet.tap_strip("p", right - w_tap, bottom, p_left + w_tap, bottom + w_tap, skip=w_tap + 0.2)
+
+    # gate bias filter in a p-tap ring of its own right of the n-taps: the poly bars in series,
+    # the bypass switch under them and the MIM over them
+    filter_left = n_right + 0.6
+    bar_pitch = BAR_W + 0.48
+    bar_x = [filter_left + w_tap + 0.9 + index * bar_pitch for index in range(BARS)]
+    filter_right = bar_x[-1] + BAR_W + 0.9 + w_tap
+    sheet.tap_frame("p", filter_left, bottom, filter_right, top)
+    # the ring joins the bias column's vss ring on met2 across the n-taps
+    sheet.via1(filter_left + w_tap / 2, bottom + w_tap / 2)
+    sheet.via1(p_right - w_tap / 2, bottom + w_tap / 2)
+    sheet.rect("m2", p_right - w_tap / 2 - 0.16, bottom + w_tap / 2 - 0.16,
+               filter_left + w_tap / 2 + 0.16, bottom + w_tap / 2 + 0.16)
+
+    # bypass switch, diode on its left and vbd on its right, gate contact below
+    switch_y = bottom + w_tap + 1.0
+    bypass = sheet.mos(snap((bar_x[0] + bar_x[-1] + BAR_W) / 2 - 0.575), switch_y, BYPASS_W, BYPASS_L)
+    sheet.lvt(bypass)
+    sheet.area("n", bypass.x0 - 0.125, bypass.y0 - 0.125, bypass.x1 + 0.125, bypass.y1 + 0.125)
+    gate_x, gate_y = sheet.gate_contact(bypass, 0, above=False, offset=0.55)
+    sheet.via1(gate_x, gate_y)
+    sheet.rect("m2", gate_x - 0.16, gate_y - 0.16, filter_right, gate_y + 0.16)
+    sheet.label("m2", filter_right - 0.3, gate_y, "bias_fast")
+
+    # bars, joined head to head in li, the first starting at the diode and the last ending at vbd
+    bar_y = snap(bypass.y1 + 1.0 + 2.1)
+    assert bar_y + BAR_L + 2.1 + 0.8 <= top - w_tap
+    for index, x in enumerate(bar_x):
+        sheet.resistor_bar(x, bar_y, BAR_W, BAR_L)
+        if index + 1 < BARS:
+            y0, y1 = (bar_y + BAR_L - 0.06, bar_y + BAR_L + 2.1) if index % 2 == 0 else (bar_y - 2.1, bar_y + 0.06)
+            sheet.rect("li", x, y0, bar_x[index + 1] + BAR_W, y1)
+    field = (bar_x[0], bar_y, bar_x[-1] + BAR_W, bar_y + BAR_L)
+    sheet.rect("urpm", field[0] - 0.46, field[1] - 2.3, field[2] + 0.46, field[3] + 2.3)
+    sheet.rect("npc", field[0] - 0.095, field[1] - 2.195, field[2] + 0.095, field[3] + 2.195)
+    sheet.area("p", field[0] - 0.11, field[1] - 2.21, field[2] + 0.11, field[3] + 2.21)
+
+    # end heads down to the switch on met1
+    middle_y = (bypass.y0 + bypass.y1) / 2
+    ends = {"diode": (bar_x[0] + BAR_W / 2, bypass.sd[0]), "vbd": (bar_x[-1] + BAR_W / 2, bypass.sd[1])}
+    for x, terminal in ends.values():
+        for y in (bar_y - 1.7, bar_y - 1.33, bar_y - 0.96):
+            sheet.mcon(x, y)
+        sheet.rect("m1", x - 0.145, middle_y - 0.145, x + 0.145, bar_y - 0.815)
+        sheet.rect("m1", min(x, terminal) - 0.145, middle_y - 0.145, max(x, terminal) + 0.145, middle_y + 0.145)
+
+    # the diode from the mirror's drain on met2, up the first bar on met1
+    diode_x = ends["diode"][0]
+    sheet.rect("m2", middle, output.drain - 0.16, diode_x + 0.16, output.drain + 0.16)
+    sheet.via1(diode_x, output.drain)
+    sheet.rect("m1", diode_x - 0.145, bar_y - 0.815, diode_x + 0.145, output.drain)
+
+    # vbd back across the columns to its bus on met2
+    vbd_x = ends["vbd"][0]
+    sheet.via1(bypass.sd[1], middle_y)
+    sheet.via1(vbd_x, middle_y)
+    sheet.via1(bus_x["vbd"], middle_y)
+    sheet.rect("m2", bus_x["vbd"] - 0.16, middle_y - 0.16, vbd_x + 0.16, middle_y + 0.16)
+    bus_span["vbd"].append(middle_y)
+
+    # MIM over the bars, bottom plate on met3 to the vss ring on the right, top plate from vbd on met4.
+    # Unrelated met3 keeps 1.34 um from the capacitor, so the via stack sits below it.
+    cap_x = snap((field[0] + field[2] - CAP_W) / 2)
+    cap_y = snap((field[1] + field[3] - CAP_L) / 2)
+    assert cap_y - 0.14 - 1.34 > middle_y + 0.25
+    sheet.rect("capm", cap_x, cap_y, cap_x + CAP_W, cap_y + CAP_L)
+    sheet.rect("m3", cap_x - 0.14, cap_y - 0.14, filter_right, cap_y + CAP_L + 0.14)
+    for y in spread(cap_y, cap_y + CAP_L, 0.5, 10.0, 1.0):
+        sheet.via2(filter_right - w_tap / 2, y)
+        sheet.via1(filter_right - w_tap / 2, y)
+    sheet.via2(vbd_x, middle_y)
+    sheet.via3(vbd_x, middle_y)
+    cap_right = cap_x + CAP_W
+    for x in (cap_right - 0.74, cap_right - 0.34):
+        sheet.square("via3", x, cap_y + 0.34, 0.2)
+    sheet.rect("m4", cap_right - 0.99, cap_y - 0.25, vbd_x + 0.365, cap_y + 0.505)
+    sheet.rect("m4", vbd_x - 0.365, middle_y - 0.25, vbd_x + 0.365, cap_y + 0.505)
 
     for net, ys in bus_span.items():
         sheet.rect("m1", bus_x[net] - 0.16, min(ys) - 0.16, bus_x[net] + 0.16, max(ys) + 0.16)
