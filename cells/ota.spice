@@ -12,15 +12,15 @@ xpref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1.75 nf=2 ad=9.28 as=9.28 p
 xbc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 nf=10 ad=5.22 as=5.22 pd=39.48 ps=39.48 ; 5 uA into the cascode reference
 xpcb vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; puts the folding nodes 0.18 to 0.25 V below vdd, which shares the room above 1.25 V out best at ss_hot
 
-* nfet cascode and tail bias
+* nfet cascode bias
 xpnb vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1.75 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16 ; 5 uA into the nfet cascode bias, in triode at ss_cold, which only moves vbnc
 xncb vbnc vbnc cascode_foot vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; wide so the sinks sit near 0.5 V, not at a full vgs
-xnfoot cascode_foot cascode_foot vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; replica of the tail reference under the cascode bias
-xpnt vbt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1.75 nf=4 ad=13.92 as=13.92 pd=97.74 ps=97.74 ; own 10 uA branch, so the tail reference never shares the high cascode stack
-xtref vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 ; tail reference at 10 uA, whose lower mirror ratio halves its noise power in the tail; short so vbt starts fast
+xnfoot cascode_foot cascode_foot vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; sits at the tail's gate voltage, so the pair's drains follow the tail
 
 * input pair and tail
-xtail tail vbt vss vss sky130_fd_pr__nfet_01v8 w=123.2 l=2 nf=4 ad=26.796 as=26.796 pd=186.54 ps=186.54 ; 6.2 x reference, 62 uA, 0.08 V or more above saturation
+* The tail mirrors vbn directly. Through a chain of mirrors the noise of every stage reached the tail
+* multiplied by its current gain, and the pair's unequal currents at the extreme trim codes carry tail noise to the output.
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=186 l=4 nf=8 ad=33.7125 as=33.7125 pd=235.4 ps=235.4 ; 62 uA, 12.4 x reference; 4 um tracks the 8 um reference over the corners with a quarter of its gate area on vbn
 xina drain_a inp tail vss sky130_fd_pr__nfet_01v8_lvt w=67.2 l=0.5 nf=4 ad=14.616 as=14.616 pd=102.54 ps=102.54 ; gm/Id near 22, 0.16 V across the tail at ss_cold, wide enough to settle the 3.35 pF hold in the row
 xinb drain_b inn tail vss sky130_fd_pr__nfet_01v8_lvt w=67.2 l=0.5 nf=4 ad=14.616 as=14.616 pd=102.54 ps=102.54 ; matches xina
 

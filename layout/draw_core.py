@@ -704,13 +704,12 @@ def draw_ota():
 
     # input quad (xina on A, xinb on B) over the two halves of xtail, with the output mirror
     # and boost pair below and the input cascodes (ABBA) and bias diodes above
-    tail = island(15.4, 2, shared("vss", [("vbt", "tail")] * 2))
+    tail = island(23.25, 4, shared("vss", [("vbn", "tail")] * 2))
     lower = [
         dummy(16.8, 0.5, "vss", True), island(16.8, 0.5, "drain_a inp tail inn drain_b inn tail inp drain_a", True),
         dummy(16.8, 0.5, "vss", True), tail,
         dummy(10, 1, "vss"), island(10, 1, "sinka vbnc mir"), island(10, 1, "out vbnc sinkb"), dummy(10, 1, "vss"),
         dummy(1.5, 4, "vss"), island(1.5, 4, "sinka mir vss mir sinkb"), dummy(1.5, 4, "vss"),
-        island(10, 2, "vss vbt vbt vbt vss"),
     ]
     cascode = lambda nets: island(6, 0.25, nets, True, 0.6)
     upper = [
@@ -735,7 +734,7 @@ def draw_ota():
         island(4, 1, "boost_ref boost_ref vdd boost_ref vg_cpb", True), dummy(4, 1, "vdd", True),
     ]
     folds = ["fold_a", "fold_b", "fold_b", "fold_a"] * 2
-    branches = island(16, 1.75, shared("vdd", [("vbp", "vbt"), ("vbp", "vbp"), ("vbp", "vbnc"), ("vbp", "vbt")]))
+    branches = island(16, 1.75, shared("vdd", [("vbp", "vbp"), ("vbp", "vbnc")]))
     sources = island(17.25, 1.75, "vdd vdd " + shared("vdd", [("vbp", net) for net in folds]) + " vdd vdd")
 
     # rings from the bottom, channels of tracks and strips of islands alternating; "tap" is a tap rung.
@@ -745,17 +744,17 @@ def draw_ota():
                ["vbp", "vbpc", "tap"], [bank[3]], ["vss", "vbn"], [bank[4]], ["vbpc", "boost_tail"], [bank[5]],
                ["vss", "vbn"], [bank[6]], ["boost_tail"]]),
         ("p", [["sinka", "sinkb", "mir", "out", "vbnc", "drain_a", "drain_b", "vss", "tap"], lower,
-               ["inp", "inn", "tail", "tap", "vbt", "inn", "inp"], upper,
+               ["inp", "inn", "tail", "tap", "vbn", "inn", "inp"], upper,
                ["tap", "vss", "drain_a", "drain_b", "fold_a", "vss", "fold_b", "vbnc", "cascode_foot", "boost_tail",
                 "boost_ref", "vg_cpb"]]),
         ("n", [["fold_a", "vdd", "fold_b"], cascodes,
                ["mir", "out", "vbpc", "vg_cpb", "boost_ref", "fold_a", "vdd", "fold_b", "tap"],
                [space(length(branches)), sources], ["tap", "vbp", "fold_a", "vdd", "fold_b"], [branches, sources],
-               ["tap", "vdd", "vbp", "vbnc", "vbt"]]),
+               ["tap", "vdd", "vbp", "vbnc"]]),
     ]
     # x of the met3 trunk of every net with tracks in more than one channel
     TRUNKS = {
-        "inp": -28.2, "inn": -27.4, "drain_b": -24.8, "drain_a": -23.2, "vbp": -17.0, "vbt": -15.0, "vbnc": -13.0,
+        "inp": -28.2, "inn": -27.4, "drain_b": -24.8, "drain_a": -23.2, "vbp": -17.0, "vbnc": -13.0,
         "mir": -1.6, "out": 0.0, "fold_a": 2.4, "fold_b": 5.6, "vbpc": 11.0, "boost_ref": 12.6, "boost_tail": 14.8,
         "vg_cpb": 17.0, "vbn": 20.0,
     }
