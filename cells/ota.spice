@@ -20,7 +20,7 @@ xnfoot cascode_foot cascode_foot vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 a
 * input pair and tail
 * The tail mirrors vbn directly. Through a chain of mirrors the noise of every stage reached the tail
 * multiplied by its current gain, and the pair's unequal currents at the extreme trim codes carry tail noise to the output.
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=186 l=4 nf=8 ad=33.7125 as=33.7125 pd=235.4 ps=235.4 ; 62 uA, 12.4 x reference; 4 um tracks the 8 um reference over the corners with a quarter of its gate area on vbn
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=186 l=4 nf=8 ad=33.7125 as=33.7125 pd=235.4 ps=235.4 ; 62 uA, 12.4 x reference; 4 um tracks the 8 um reference over the corners and loads vbn with a quarter of the gate of an 8 um tail
 xina drain_a inp tail vss sky130_fd_pr__nfet_01v8_lvt w=67.2 l=0.5 nf=4 ad=14.616 as=14.616 pd=102.54 ps=102.54 ; gm/Id near 22, 0.16 V across the tail at ss_cold, wide enough to settle the 3.35 pF hold in the row
 xinb drain_b inn tail vss sky130_fd_pr__nfet_01v8_lvt w=67.2 l=0.5 nf=4 ad=14.616 as=14.616 pd=102.54 ps=102.54 ; matches xina
 
