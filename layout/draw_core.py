@@ -11,7 +11,7 @@ LAYERS = {
     "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
     "capm": (89, 44), "polyshort": (66, 15), "dnwell": (64, 18),
-    "polyres": (66, 13), "urpm": (79, 20),
+    "polyres": (66, 13), "rpm": (86, 20),
 }
 TEXTS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
@@ -254,33 +254,38 @@ def draw_trim_dac():
     UNIT_L = 13.0
     REF_W = 3.0
     REF_L = 8.0
-    REF_FINGERS = 4
+    REF_ROWS = 8
     MIRROR_W = 4.0
     MIRROR_L = 4.0
+    MIRROR_ORDER = ["bias_p", "diode", "diode", "bias_p", "bias_p", "diode", "diode", "bias_p"]
     SWITCH_W = [0.5, 0.5, 0.5, 1.0, 1.0]
     SWITCH_L = 0.15
     INV_NW = 0.42
     INV_PW = 0.84
     INV_L = 0.15
-    BARS = 16
+    BARS = 32
     BAR_W = 0.35
     BAR_L = 82.0
-    CAP_W = 12.0
-    CAP_L = 72.0
-    BYPASS_W = 2.0
+    GATE_W = 7.0
+    GATE_L = 8.0
+    GATE_ROWS = 9
+    CAP_W = 34.0
+    CAP_L = 82.0
+    BYPASS_W = 3.0
+    BYPASS_FINGERS = 2
     BYPASS_L = 0.15
 
     # drain of every unit, bottom row first: a bit, B for the bias diode, D for a grounded dummy.
     # bit 0 sits at the centre and every other unit has its partner mirrored through the centre
     UNIT_MAP = [
-        "DDDDDDDDDDDDDDD",
-        "D434B432B434B4D",
-        "D43B4210124B34D",
-        "D4B434B234B434D",
-        "DDDDDDDDDDDDDDD",
+        "DDDDDDDDDDDDDDDDDDDDDDD",
+        "DB4B4B4B3B2B2B3B4B4B4BD",
+        "D4B4B3B3B1B0B1B3B3B4B4D",
+        "DB4B4B4B3B2B2B3B4B4B4BD",
+        "DDDDDDDDDDDDDDDDDDDDDDD",
     ]
     NETS = {"0": "tail0", "1": "tail1", "2": "tail2", "3": "tail3", "4": "tail4", "B": "diode", "D": None}
-    COUNTS = {"tail0": 1, "tail1": 2, "tail2": 4, "tail3": 8, "tail4": 16, "diode": 8}
+    COUNTS = {"tail0": 1, "tail1": 2, "tail2": 4, "tail3": 8, "tail4": 16, "diode": 32}
     rows, columns = len(UNIT_MAP), len(UNIT_MAP[0])
     drains = {(row, column): NETS[char] for row, line in enumerate(UNIT_MAP) for column, char in enumerate(line)}
     for net, count in COUNTS.items():
@@ -347,65 +352,80 @@ def draw_trim_dac():
         sheet.via1(bus_x[net], y)
         bus_span.setdefault(net, []).append(y)
 
-    # columns beside the buses: the bias reference and the switches in p-taps, the mirror and the inverters in n-taps
+    # columns beside the buses: the bias reference and the switches in p-taps, the mirror and the inverters in n-taps.
+    # The reference stands in two stacks, each with its sources on the tap to its right.
     p_left = bus_x[tracks[-1]] + 0.66
     switch_x = p_left + w_tap + 0.45
     nfet_x = switch_x + 3 * 0.7 + 2 * SWITCH_L + 0.6
-    p_right = nfet_x + 2 * 0.5 + INV_L + 0.35 + w_tap
+    ref_x = [p_left + w_tap + 0.77]
+    middle_tap = ref_x[0] + REF_W + 0.35
+    ref_x.append(middle_tap + w_tap + 0.77)
+    line_x = ref_x[1] + REF_W + 0.45
+    p_right = max(nfet_x + 2 * 0.5 + INV_L + 0.35, line_x + 0.35) + w_tap
     n_left = p_right + 0.6
     pfet_x = n_left + w_tap + 0.45
     mirror_x = n_left + w_tap + 0.77
-    n_right = max(pfet_x + 2 * 0.5 + INV_L + 0.35, mirror_x + MIRROR_W + 0.43) + w_tap
+    diode_line_x = mirror_x + MIRROR_W + 0.45
+    n_right = max(pfet_x + 2 * 0.5 + INV_L + 0.35, diode_line_x + 0.35) + w_tap
     edge = n_right + 0.5
 
-    # bias reference: four vbn fingers into the pfet mirror
-    ref_x = p_left + w_tap + 0.77
-    line_x = ref_x + REF_W + 0.45
-    y = bottom + w_tap + 0.4
-    fingers = []
-    for _ in range(REF_FINGERS):
-        unit = sheet.upright(ref_x, y, REF_W, REF_L, sd)
-        sheet.rect("li", unit.li0, unit.source - 0.085, p_right - w_tap, unit.source + 0.085)
-        gate = sheet.upright_gate(unit)
-        pads = sheet.upright_drain(unit)
-        sheet.rect("m1", pads[-1], unit.drain - 0.115, line_x + 0.15, unit.drain + 0.115)
-        fingers.append((unit, gate))
-        y += 2 * sd + REF_L + 0.6
-    column = fingers[0][0].column
-    sheet.rect("m1", column - 0.115, fingers[0][1][0], column + 0.115, fingers[-1][1][1])
-    sheet.label("m1", column, (fingers[0][1][0] + fingers[-1][1][1]) / 2, "vbn")
+    # bias reference: sixteen vbn fingers into the pfet mirror
+    first_y = bottom + w_tap + 0.4
+    stacks = []
+    for stack, x in enumerate(ref_x):
+        ring = middle_tap if stack == 0 else p_right - w_tap
+        drain_x = middle_tap + w_tap / 2 if stack == 0 else line_x
+        fingers = []
+        for row in range(REF_ROWS):
+            unit = sheet.upright(x, first_y + row * (2 * sd + REF_L + 0.6), REF_W, REF_L, sd)
+            sheet.rect("li", unit.li0, unit.source - 0.085, ring, unit.source + 0.085)
+            gate = sheet.upright_gate(unit)
+            pads = sheet.upright_drain(unit)
+            sheet.rect("m1", pads[-1] - 0.1, unit.drain - 0.115, drain_x + 0.15, unit.drain + 0.115)
+            fingers.append((unit, gate))
+        column = fingers[0][0].column
+        sheet.rect("m1", column - 0.115, fingers[0][1][0], column + 0.115, fingers[-1][1][1])
+        sheet.rect("m1", drain_x - 0.15, fingers[0][0].drain - 0.115, drain_x + 0.15, fingers[-1][0].drain + 0.115)
+        stacks.append(fingers)
+    ref_top = stacks[0][-1][0].y1
+    sheet.tap_strip("p", middle_tap, bottom + w_tap, middle_tap + w_tap, ref_top, metal=False)
+    vbn_columns = [fingers[0][0].column for fingers in stacks]
+    vbn_y = (stacks[0][1][1][0] + stacks[0][1][1][1]) / 2
+    for x in vbn_columns:
+        sheet.via1(x, vbn_y)
+    sheet.rect("m2", vbn_columns[0] - 0.16, vbn_y - 0.16, vbn_columns[1] + 0.16, vbn_y + 0.16)
+    sheet.label("m1", vbn_columns[0], vbn_y, "vbn")
 
-    # xbias_pd below xbias_pm, their gates on one met1 column
-    y = bottom + w_tap + 0.4
+    # pfet mirror, xbias_pd and xbias_pm interleaved, their gates on one met1 column
     mirror = []
-    for _ in range(2):
-        unit = sheet.upright(mirror_x, y, MIRROR_W, MIRROR_L, sd)
+    for index, net in enumerate(MIRROR_ORDER):
+        unit = sheet.upright(mirror_x, first_y + index * (2 * sd + MIRROR_L + 0.6), MIRROR_W, MIRROR_L, sd)
         sheet.rect("li", unit.li0, unit.source - 0.085, n_right - w_tap, unit.source + 0.085)
         gate = sheet.upright_gate(unit)
         pads = sheet.upright_drain(unit)
-        mirror.append((unit, gate, pads))
-        y += 2 * sd + MIRROR_L + 0.6
-    (diode, diode_gate, diode_pads), (output, output_gate, _) = mirror
-    column = diode.column
-    sheet.rect("m1", column - 0.115, diode_gate[0], column + 0.115, output_gate[1])
-    sheet.rect("m1", column - 0.115, diode.drain - 0.115, diode_pads[-1], diode.drain + 0.115)
+        if net == "bias_p":
+            sheet.rect("m1", unit.column - 0.115, unit.drain - 0.115, pads[-1], unit.drain + 0.115)
+        else:
+            sheet.rect("m1", pads[0], unit.drain - 0.115, diode_line_x + 0.15, unit.drain + 0.115)
+        mirror.append((unit, gate, net))
+    column = mirror[0][0].column
+    sheet.rect("m1", column - 0.115, mirror[0][1][0], column + 0.115, mirror[-1][0].drain + 0.115)
+    outputs = [unit.drain for unit, _, net in mirror if net == "diode"]
+    sheet.rect("m1", diode_line_x - 0.15, outputs[0] - 0.115, diode_line_x + 0.15, outputs[-1] + 0.115)
 
-    # bias_p and the diode across the columns on met2
-    sheet.rect("m1", line_x - 0.15, diode.drain - 0.16, line_x + 0.15, fingers[-1][0].drain + 0.115)
-    sheet.via1(line_x, diode.drain)
-    sheet.via1(column, diode.drain)
-    sheet.rect("m2", line_x - 0.16, diode.drain - 0.16, column + 0.16, diode.drain + 0.16)
-    middle = mirror_x + MIRROR_W / 2
-    sheet.via1(middle, output.drain)
-    sheet.via1(bus_x["diode"], output.drain)
-    sheet.rect("m2", bus_x["diode"] - 0.16, output.drain - 0.16, middle + 0.16, output.drain + 0.16)
-    bus_span["diode"].append(output.drain)
+    # bias_p from both reference stacks to the mirror's gates on met2
+    bias_y = stacks[0][0][0].drain
+    for x in (middle_tap + w_tap / 2, line_x, column):
+        sheet.via1(x, bias_y)
+    sheet.rect("m2", middle_tap + w_tap / 2 - 0.16, bias_y - 0.16, column + 0.16, bias_y + 0.16)
 
     # steering switches and bit inverters, one slice a bit
     slice_pitch = max(SWITCH_W) + max(INV_PW, INV_NW) + 0.6
-    base = fingers[-1][0].y1 + 1.0
+    # above the reference and clear of the last row's tracks, which end at the buses
+    base = max(ref_top + 1.0, track_y(rows - 2, tracks[-1]) + 1.0)
     slice_y = [base + bit * slice_pitch for bit in range(5)]
     ring_top = slice_y[-1] + SWITCH_W[-1] + 0.9 + w_tap
+    assert ring_top <= top
 
     for bit, (y, w) in enumerate(zip(slice_y, SWITCH_W)):
         trim_y, trim_b_y, tail_y = y + w + 0.33, y - 0.33, y + w / 2
@@ -444,28 +464,39 @@ def draw_trim_dac():
     sheet.label("m1", n_right - w_tap / 2, (bottom + ring_top) / 2, "vdd")
     sheet.tap_strip("p", right - w_tap, bottom, p_left + w_tap, bottom + w_tap, skip=w_tap + 0.2)
 
-    # gate bias filter in a p-tap ring of its own right of the n-taps: the poly bars in series,
-    # the bypass switch under them and the MIM over them
+    # gate bias filter in a p-tap frame of its own right of the n-taps: the poly bars in series with
+    # the bypass switch under them, the gate capacitors beside them and the MIM over both
     filter_left = n_right + 0.6
     bar_pitch = BAR_W + 0.48
     bar_x = [filter_left + w_tap + 0.9 + index * bar_pitch for index in range(BARS)]
-    filter_right = bar_x[-1] + BAR_W + 0.9 + w_tap
+    gate_x = bar_x[-1] + BAR_W + 1.7
+    filter_right = gate_x + GATE_W + 0.35 + w_tap
     sheet.tap_frame("p", filter_left, bottom, filter_right, top)
-    # the ring joins the bias column's vss ring on met2 across the n-taps
+    # the frame joins the bias column's vss ring on met2 across the n-taps
     sheet.via1(filter_left + w_tap / 2, bottom + w_tap / 2)
     sheet.via1(p_right - w_tap / 2, bottom + w_tap / 2)
     sheet.rect("m2", p_right - w_tap / 2 - 0.16, bottom + w_tap / 2 - 0.16,
                filter_left + w_tap / 2 + 0.16, bottom + w_tap / 2 + 0.16)
 
-    # bypass switch, diode on its left and vbd on its right, gate contact below
+    # bypass switch, vbd in the middle and the diode on both sides, gate contacts below
     switch_y = bottom + w_tap + 1.0
-    bypass = sheet.mos(snap((bar_x[0] + bar_x[-1] + BAR_W) / 2 - 0.575), switch_y, BYPASS_W, BYPASS_L)
+    switch_width = 2 * 0.5 + BYPASS_FINGERS * (BYPASS_L + 0.5) - 0.5
+    bypass = sheet.mos(snap((bar_x[0] + bar_x[-1] + BAR_W - switch_width) / 2), switch_y, BYPASS_W, BYPASS_L,
+                       fingers=BYPASS_FINGERS)
     sheet.lvt(bypass)
     sheet.area("n", bypass.x0 - 0.125, bypass.y0 - 0.125, bypass.x1 + 0.125, bypass.y1 + 0.125)
-    gate_x, gate_y = sheet.gate_contact(bypass, 0, above=False, offset=0.55)
-    sheet.via1(gate_x, gate_y)
-    sheet.rect("m2", gate_x - 0.16, gate_y - 0.16, filter_right, gate_y + 0.16)
+    contacts = [sheet.gate_contact(bypass, index, above=False, offset=0.55) for index in range(BYPASS_FINGERS)]
+    gate_y = contacts[0][1]
+    sheet.rect("li", contacts[0][0], gate_y - 0.105, contacts[-1][0], gate_y + 0.105)
+    sheet.rect("m1", contacts[0][0], gate_y - 0.145, contacts[-1][0], gate_y + 0.145)
+    sheet.via1(contacts[0][0], gate_y)
+    sheet.rect("m2", contacts[0][0] - 0.16, gate_y - 0.16, filter_right, gate_y + 0.16)
     sheet.label("m2", filter_right - 0.3, gate_y, "bias_fast")
+    # the diode's two columns joined in li above the diffusion
+    strap = bypass.y1 + 0.25
+    for x in (bypass.sd[0], bypass.sd[-1]):
+        sheet.rect("li", x - 0.085, bypass.y1 - 0.3, x + 0.085, strap + 0.2)
+    sheet.rect("li", bypass.sd[0] - 0.085, strap, bypass.sd[-1] + 0.085, strap + 0.2)
 
     # bars, joined head to head in li, the first starting at the diode and the last ending at vbd
     bar_y = snap(bypass.y1 + 1.0 + 2.1)
@@ -476,37 +507,56 @@ def draw_trim_dac():
             y0, y1 = (bar_y + BAR_L - 0.06, bar_y + BAR_L + 2.1) if index % 2 == 0 else (bar_y - 2.1, bar_y + 0.06)
             sheet.rect("li", x, y0, bar_x[index + 1] + BAR_W, y1)
     field = (bar_x[0], bar_y, bar_x[-1] + BAR_W, bar_y + BAR_L)
-    sheet.rect("urpm", field[0] - 0.46, field[1] - 2.3, field[2] + 0.46, field[3] + 2.3)
+    sheet.rect("rpm", field[0] - 0.46, field[1] - 2.3, field[2] + 0.46, field[3] + 2.3)
     sheet.rect("npc", field[0] - 0.095, field[1] - 2.195, field[2] + 0.095, field[3] + 2.195)
     sheet.area("p", field[0] - 0.11, field[1] - 2.21, field[2] + 0.11, field[3] + 2.21)
 
     # end heads down to the switch on met1
     middle_y = (bypass.y0 + bypass.y1) / 2
-    ends = {"diode": (bar_x[0] + BAR_W / 2, bypass.sd[0]), "vbd": (bar_x[-1] + BAR_W / 2, bypass.sd[1])}
-    for x, terminal in ends.values():
+    diode_x, vbd_x = bar_x[0] + BAR_W / 2, bar_x[-1] + BAR_W / 2
+    for x in (diode_x, vbd_x):
         for y in (bar_y - 1.7, bar_y - 1.33, bar_y - 0.96):
             sheet.mcon(x, y)
         sheet.rect("m1", x - 0.145, middle_y - 0.145, x + 0.145, bar_y - 0.815)
-        sheet.rect("m1", min(x, terminal) - 0.145, middle_y - 0.145, max(x, terminal) + 0.145, middle_y + 0.145)
+    sheet.rect("m1", diode_x - 0.145, middle_y - 0.145, bypass.sd[0] + 0.145, middle_y + 0.145)
 
-    # the diode from the mirror's drain on met2, up the first bar on met1
-    diode_x = ends["diode"][0]
-    sheet.rect("m2", middle, output.drain - 0.16, diode_x + 0.16, output.drain + 0.16)
-    sheet.via1(diode_x, output.drain)
-    sheet.rect("m1", diode_x - 0.145, bar_y - 0.815, diode_x + 0.145, output.drain)
+    # the diode from the mirror's output column on met2, up the first bar on met1
+    diode_y = outputs[0]
+    for x in (bus_x["diode"], diode_line_x, diode_x):
+        sheet.via1(x, diode_y)
+    sheet.rect("m2", bus_x["diode"] - 0.16, diode_y - 0.16, diode_x + 0.16, diode_y + 0.16)
+    sheet.rect("m1", diode_x - 0.145, bar_y - 0.815, diode_x + 0.145, diode_y)
+    bus_span["diode"].append(diode_y)
 
-    # vbd back across the columns to its bus on met2
-    vbd_x = ends["vbd"][0]
-    sheet.via1(bypass.sd[1], middle_y)
-    sheet.via1(vbd_x, middle_y)
-    sheet.via1(bus_x["vbd"], middle_y)
-    sheet.rect("m2", bus_x["vbd"] - 0.16, middle_y - 0.16, vbd_x + 0.16, middle_y + 0.16)
+    # gate capacitors in lvt, sources and drains on the frame's right side
+    gate_y0 = bar_y - 2.1
+    gate_pitch = 2 * sd + GATE_L + 0.6
+    assert gate_y0 + GATE_ROWS * gate_pitch - 0.6 + 0.3 <= top - w_tap
+    gates = []
+    for row in range(GATE_ROWS):
+        unit = sheet.upright(gate_x, gate_y0 + row * gate_pitch, GATE_W, GATE_L, sd)
+        sheet.lvt(Device(unit.x, unit.y, unit.x + unit.w, unit.y1, GATE_L, [], []))
+        for y in (unit.source, unit.drain):
+            sheet.rect("li", unit.li0, y - 0.085, filter_right - w_tap, y + 0.085)
+        gates.append(sheet.upright_gate(unit))
+    gate_column = unit.column
+    sheet.rect("m1", gate_column - 0.115, middle_y, gate_column + 0.115, gates[-1][1])
+    sheet.area("n", gate_x - 0.125, gate_y0 - 0.125, gate_x + GATE_W + 0.125, unit.y1 + 0.125)
+
+    # vbd from the last bar and the switch back across the columns to its bus, and on to the
+    # gate capacitors, on met2
+    for x in (bypass.sd[1], vbd_x, bus_x["vbd"], gate_column):
+        sheet.via1(x, middle_y)
+    sheet.rect("m2", bus_x["vbd"] - 0.16, middle_y - 0.16, gate_column + 0.16, middle_y + 0.16)
     bus_span["vbd"].append(middle_y)
 
-    # MIM over the bars, bottom plate on met3 to the vss ring on the right, top plate from vbd on met4.
-    # Unrelated met3 keeps 1.34 um from the capacitor, so the via stack sits below it.
-    cap_x = snap((field[0] + field[2] - CAP_W) / 2)
-    cap_y = snap((field[1] + field[3] - CAP_L) / 2)
+    # MIM over the bars and the gate capacitors, bottom plate on met3 to the frame on the right,
+    # top plate from vbd on met4. Unrelated met3 keeps 1.34 um from the capacitor, so the via
+    # stack sits below it.
+    cap_x = field[0]
+    cap_y = field[1]
+    assert cap_x + CAP_W <= filter_right - w_tap - 0.2
+    assert cap_y + CAP_L <= top - w_tap
     assert cap_y - 0.14 - 1.34 > middle_y + 0.25
     sheet.rect("capm", cap_x, cap_y, cap_x + CAP_W, cap_y + CAP_L)
     sheet.rect("m3", cap_x - 0.14, cap_y - 0.14, filter_right, cap_y + CAP_L + 0.14)
@@ -515,10 +565,8 @@ def draw_trim_dac():
         sheet.via1(filter_right - w_tap / 2, y)
     sheet.via2(vbd_x, middle_y)
     sheet.via3(vbd_x, middle_y)
-    cap_right = cap_x + CAP_W
-    for x in (cap_right - 0.74, cap_right - 0.34):
+    for x in (vbd_x - 0.2, vbd_x + 0.2):
         sheet.square("via3", x, cap_y + 0.34, 0.2)
-    sheet.rect("m4", cap_right - 0.99, cap_y - 0.25, vbd_x + 0.365, cap_y + 0.505)
     sheet.rect("m4", vbd_x - 0.365, middle_y - 0.25, vbd_x + 0.365, cap_y + 0.505)
 
     for net, ys in bus_span.items():
