@@ -3,7 +3,7 @@ Jalcar column readout channel
 
 Jalcar is one column of the readout for a 256-row passive-pixel CMOS image sensor on SKY130 (sky130A, 1.8 V devices). A folded-cascode charge amplifier holds the column bitline at a virtual ground of 0.75 V and moves the charge of the selected pixel onto a 20 fF MIM feedback capacitor, so the output rises from its reset level by 8 uV for each electron. A transmission-gate sample-and-hold keeps the settled level, and a body-tied source follower in a deep n-well drives it onto the 2 pF column bus.
 
-The column offset is calibrated at every power-up. With every pixel off and the amplifier held in reset, a StrongARM comparator compares the held reset level with a second hold capacitor that samples the reference, and a 5-bit successive-approximation search sets a current trim DAC in the amplifier's folding nodes. The trim nulls the amplifier's input offset together with the comparator's and the two holds' mismatch. The IP works over 1.62 to 1.98 V and -40 to 105 C.
+The column offset is calibrated at every power-up. With every pixel off and the amplifier held in reset, a StrongARM comparator compares the held reset level with a second hold capacitor that samples the reference, and a 5-bit successive-approximation search sets a current trim DAC in the amplifier's folding nodes. The trim nulls the amplifier's input offset and the two holds' mismatch. The search ends where the comparator reads zero, so the comparator's own offset is not nulled but carried into the residual, and its input pair is sized for it. The IP works over 1.62 to 1.98 V and -40 to 105 C.
 
 Block diagram
 -------------
@@ -32,13 +32,13 @@ The analog channel is the subcircuit ``channel`` in cells/channel.spice, and the
    * - ota
      - Single-ended folded cascode with an nfet_01v8_lvt input pair in a common-centroid quad, input cascodes, a gain-boosted nfet output cascode and its own cascode bias from iref.
    * - trim_dac
-     - 31 unit current sinks of 0.25 uA at L = 13 um, binary-weighted in 5 bits. Each bit steers its current to fold_a when set and to fold_b when clear, a step of about 0.5 uA between the two.
+     - 31 unit current sinks of 0.25 uA at L = 13 um, binary-weighted in 5 bits. Each bit steers its current to fold_a when set and to fold_b when clear, a step of about 0.5 uA between the two. The units' shared gate bias passes a low-pass filter, whose resistor is bypassed while bias_fast is high.
    * - feedback
      - Cf, a 20 fF cap_mim_m3_1, and the lvt reset switch with its dummy and inverter.
    * - sample_hold
      - Transmission gate with half-size dummies and a 2 pF cap_mim_m3_1. Used for hold, ref_hold and the keeper that loads the amplifier output while a row is held.
    * - comparator
-     - StrongARM latch with an nfet_01v8_lvt input pair sized for offset, and a NAND set-reset latch.
+     - StrongARM latch with an nfet_01v8_lvt input pair sized for offset, and a NAND set-reset latch. While its clock is low the tail and the pair's drains are parked at vdd, so neither input draws current from its hold.
    * - bus_buffer
      - nfet_01v8_lvt source follower in a deep n-well with its body on its source, and its current sink.
 
@@ -82,7 +82,7 @@ Pins
    * - cal_error
      - output
      - high with cal_done when the final trim code is 0 or 31, that is at or beyond the trim range
-   * - trim[4:0], rst, sample, cmp_clk, dec
+   * - trim[4:0], rst, sample, cmp_clk, bias_fast, dec
      - internal
      - between the logic and the channel, brought out for test
 
@@ -120,7 +120,7 @@ The four corners of every run are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_
 Calibration sequence
 --------------------
 
-pwr_ok low holds the logic in reset with rst and sample high and the trim word at 16. After pwr_ok rises, two clocks pass in the reset synchroniser and the logic waits 10 clocks (2.0 us) for the bias. Five trials then follow, MSB first, three clocks each.
+pwr_ok low holds the logic in reset with rst, sample and bias_fast high and the trim word at 16. After pwr_ok rises, two clocks pass in the reset synchroniser and the logic waits 20 clocks (4.0 us) for the bias. bias_fast stays high for the first 16 clocks of the wait, which closes the bypass across the resistor of the trim DAC's bias filter so that the units reach their current quickly. It falls 4 clocks before the first trial, and the search then nulls the small step that opening the bypass leaves. Five trials then follow, MSB first, three clocks each.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,7 @@ pwr_ok low holds the logic in reset with rst and sample high and the trim word a
      - high in the second half
      - hold compared with ref_hold, the bit is cleared when dec is high (hold above ref_hold)
 
-A higher code raises the held level. cal_done rises 27 clock edges after pwr_ok (5.40 us at 5 MHz), and the calibration bench measures 5.30 us from supply valid at every corner. rst stays high through the whole search, so every decision is taken with the reset switch closed and the trim word only changes while the reset loop holds the output.
+A higher code raises the held level. cal_done rises 37 clock edges after pwr_ok (7.40 us at 5 MHz), and the calibration bench measures CAL_TIME_US us from supply valid at every corner. rst stays high through the whole search, so every decision is taken with the reset switch closed and the trim word only changes while the reset loop holds the output.
 
 After cal_done, rst and sample follow row_rst and row_sample, and cmp_clk stays low. The hand-over is free of glitches only if row_rst and row_sample are high when cal_done rises, and the row sequencer must hold them so.
 
@@ -158,7 +158,9 @@ The waveform above is from ``make curves`` (``signoff sim signoff/jalcar.toml ch
 Row readout
 -----------
 
-A row starts with row_rst low, which opens the reset switch, and then the word line of the selected pixel. The output settles to 1/512 of the 0.5 V swing within the row time, and row_sample low then holds the level on the hold capacitor and the bus. row_rst high resets the amplifier for the next row.
+A row starts with row_rst low, which opens the reset switch, and then the word line of the selected pixel. The output settles to 1/512 of the 0.5 V swing within the row time, and row_sample low then holds the level on the hold capacitor and the bus. row_rst high resets the amplifier for the next row one clock later, so the hold and the reset switch never conduct together.
+
+The column's converter samples the held level within a window of 1.5 us from the hold's opening. The transfer bench keeps the hold through that window with the amplifier reset one clock (200 ns) behind it and reports the held level's change over it as droop_mv.
 
 .. image:: settling.png
 

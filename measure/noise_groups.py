@@ -89,18 +89,26 @@ def total(groups):
     return float(np.sqrt(sum(value ** 2 for value in groups.values())))
 
 
-def worst_code(folder, codes=CODES):
-    """The code whose record holds the most noise, with its groups."""
+def code_groups(folder, codes=CODES):
+    """Groups of each code's record."""
     if not codes:
         raise RecordError("no trim codes to compare")
-    noise = {code: measure_record(os.path.join(folder, f"noise_density_code{code}.dat")) for code in codes}
+    return {code: measure_record(os.path.join(folder, f"noise_density_code{code}.dat")) for code in codes}
+
+
+def worst_code(noise):
+    """The code whose record holds the most noise, with its groups."""
     code = max(noise, key=lambda key: total(noise[key]))
     return code, noise[code]
 
 
 def main():
-    code, noise = worst_code(os.environ.get("SIGNOFF_DIR", "."))
-    print_figures(noise_worst_code=code, **{f"noise_{group}_mv": value * 1e3 for group, value in sorted(noise.items())})
+    noise = code_groups(os.environ.get("SIGNOFF_DIR", "."))
+    code, groups = worst_code(noise)
+    # the filter's own resistor, at each code, since its noise is what the filter leaves
+    filters = {f"noise_dac_filter_code{key}_mv": value.get("dac_filter", 0.0) * 1e3 for key, value in noise.items()}
+    print_figures(noise_worst_code=code, **{f"noise_{group}_mv": value * 1e3 for group, value in sorted(groups.items())},
+                  **filters)
 
 
 if __name__ == "__main__":

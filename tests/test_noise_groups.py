@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.noise_groups import device_columns, group_of, measure_record, worst_code
+from measure.noise_groups import code_groups, device_columns, group_of, measure_record, worst_code
 from measure.waveform import RecordError, read_table
 
 PAIR = "onoise.m.xdut.xota.xina.msky130_fd_pr__nfet_01v8_lvt"
@@ -76,7 +76,7 @@ def codes(tmp_path, pairs):
     ({1: 2e-8, 16: 3e-8, 30: 1e-8}, 16),
 ])
 def test_the_noisiest_code_is_reported(tmp_path, pairs, worst):
-    code, noise = worst_code(codes(tmp_path, pairs))
+    code, noise = worst_code(code_groups(codes(tmp_path, pairs)))
     assert code == worst
     assert noise["input_pair"] == pytest.approx(pairs[worst] * np.sqrt(BAND), rel=1e-6)
 
@@ -84,7 +84,9 @@ def test_the_noisiest_code_is_reported(tmp_path, pairs, worst):
 def test_a_missing_code_fails(tmp_path):
     folder = codes(tmp_path, {1: 1e-8, 16: 1e-8})
     with pytest.raises(RecordError):
-        worst_code(folder)
+        code_groups(folder)
+    with pytest.raises(RecordError):
+        code_groups(folder, codes=())
 
 
 @pytest.mark.parametrize("path, group", [
