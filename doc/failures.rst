@@ -65,7 +65,7 @@ The INL and noise rows stayed open with the figures of the kept design until the
 Tail current and the supply at ss_cold
 --------------------------------------
 
-The startup bench with the 100 us ramp gave 3.2 us (first OTA) and 2.5 us (wider OTA) at ss_cold against 2 us, so the tail current still moved by more than 1% after supply valid. The tail reference shared one pfet branch with the nfet cascode-bias stack, which sits at 1.42 V at ss_cold and left that pfet 0.2 V, in triode, so the tail followed the supply. The tail reference now has its own 5 uA pfet branch, and a replica diode sits under the cascode-bias stack. The tail settles before supply valid on the slow ramp at every corner, and 0.65 us after it on the fast ramp at tt.
+The startup bench with the 100 us ramp gave 3.2 us (first OTA) and 2.5 us (wider OTA) at ss_cold against 2 us, so the tail current still moved by more than 1% after supply valid. The tail reference shared one pfet branch with the nfet cascode-bias stack, which sits at 1.42 V at ss_cold and left that pfet 0.2 V, in triode, so the tail followed the supply. The tail reference now has its own 5 uA pfet branch, and a replica diode sits under the cascode-bias stack. The tail settles before supply valid on the slow ramp at every corner, and 0.65 us after it on the fast ramp at tt. That branch and its diode were later removed, when the tail came to mirror vbn directly (Tail bias noise at the extreme trim codes, below).
 
 Comparator kickback against the follower's gate
 -----------------------------------------------
@@ -123,3 +123,29 @@ Flow timing from the ideal clock
 --------------------------------
 
 The first cut of the flow's timing script (flow/report.tcl) read the SDC without ``::clock_tree_built``, so the port budgets counted from the ideal clock and the setup slack at the slow Liberty read 39.127 ns, 0.6 ns high (``sh flow/run_flow.sh``). The script now sets the flag and reads the SPEF before and after the SDC, which gives 38.521 ns. The flow itself repairs timing after the tree from the same SDC (SKIP_CTS_REPAIR_TIMING and flow/post_cts.tcl), because ORFS unsets SDC_FILE by that stage.
+
+Noise at the extreme trim codes
+-------------------------------
+
+The noise bench ran the read configuration at trim code 16 only, where the trim DAC's shared gate bias reaches fold_a and fold_b almost equally. Run at codes 1, 16 and 30 with a noiseless 1e12 H choke across Cf in place of the 1 GOhm path, whose pole with Cf lay at 8 kHz inside the band, it gave 1.254, 0.854 and 1.082 mV at ff_cold and 105 C (noise bench, extracted core). The DAC's gate-bias noise reaches the output in proportion to the difference of the two sides' unit counts, 2c - 31 units at code c.
+
+The first filter fed the unit gates through 9.7 MOhm of the kit's xhigh poly (sky130_fd_pr__res_xhigh_po) onto 1.75 pF of MIM and the units' gates, with an lvt bypass across it on bias_fast. The kit's xhigh body is a voltage-dependent resistor, which ngspice gives neither thermal noise nor a temperature coefficient, so the noise group of the filter read 0.005 mV (contact heads only). With the body replaced by a plain 9.7 MOhm resistor in a schematic copy, the filter alone gave 0.305 mV at the output and code 1 read 0.986 mV, against about 0.99 mV with no filter: the resistor's kT/C on 3.1 pF, nearly all inside the band with a pole near 5 kHz, put back what the filter removed. The filter now uses 2.4 MOhm of high_po poly, which ngspice models with noise, onto about 11.7 pF of lvt gate capacitance with a MIM over it, pole 4.6 to 6.9 kHz over the corners. To charge that within the bias wait the diode branch runs at 8 uA in 32 units and the bypass has two 3 um fingers; with the first 2/0.15 bypass the bypass bench settled in 2.34 us at ss_cold (schematic). The filter's own noise is 0.10 mV at code 1 at ff_cold and 105 C, and a row holds it above zero so that a noiseless resistor model cannot return unseen.
+
+Drawing the new DAC first gave an LVS short from tail0 to tail2 (the taller reference stack pushed the bit slices into the last unit row's track channel), an open pfet-mirror finger whose gate column stopped short of its drain, and KLayout nsdm.1 errors between the separate implants of the gate capacitors (``signoff run signoff/core.toml``). The slices now start above those tracks, the column runs to the top drain and one implant covers the capacitor column. A 5/30 lvt gate capacitor gave "could not find a valid modelname", since lvt comes in fixed bins; 7/8 fits one.
+
+Noise at code 16 and the hold
+-----------------------------
+
+With the DAC filtered, code 16 still read 0.854 mV at ff_cold and 105 C against the 0.85 mV that a correlated double sampling read allows. The holds went from 2.4 to 3.35 pF and the tail, input pair and folding sources 1.4 times wider at the same lengths, which keeps the row time and lowers the OTA's noise (code 16 0.746 mV, extracted). On schematics, 1.25 times gave 0.794 mV and 1.4 times with the 5 uA tail reference 0.768 mV, because the wider tail mirrored its reference's noise by a larger ratio. Widening the fingers first failed Magic's latch-up rules (14 LU.3 errors on the 34.5 um source row, 6 LU.2 on the quad and tail rows, tapped on one side); the sources are now two rows with a tap rung between them, and a tap rung runs between the quad's rows.
+
+Tail bias noise at the extreme trim codes
+-----------------------------------------
+
+With the filter and the larger holds, code 1 still read 0.925 mV at ff_cold and 105 C against 0.745 mV at code 16 (noise bench, extracted). A schematic split put the excess in the tail's bias chain (iref, xref, xbp, xpref, the tail reference's pfet and diode, then the tail at a ratio of 6.2): 0.354 mV from the tail reference alone at code 1, 0.144 at code 16, 0.062 at code 30. The tail current's noise reaches the output by two paths. The trim DAC's unequal currents make the loop unbalance the pair's currents by up to 7 uA of 62 uA, so that share of the tail noise turns differential, with a sign that flips between codes 1 and 30. The tail node's voltage noise also couples through the inn device's gate onto the high-impedance summing node, whose charge the loop returns through Cf, with a sign that does not depend on the code. At code 30 the two cancel and at code 1 they add. 100 fF added from the tail to inn raised the tail reference's share at code 1 from 0.354 to 0.453 mV, and the same on inp changed nothing.
+
+Three changes were tried on schematics at ff_cold and 105 C. An RC filter on the tail gate raised code 1 to 1.111 mV with 200 kOhm and 1.208 mV with 2 MOhm, because the resistor's kT/C on the 1.3 pF gate lies in the band. A mirror ratio of 2 with a 31 uA reference gave 0.878 mV, because the 5 uA branch's devices are multiplied whatever the ratio. The reference and tail at 4 um gave 0.899 mV. The kept fix removes the chain: the tail mirrors vbn directly at 186/4, so only xref and the tail itself remain. Code 1 reads 0.790 mV (extracted), the power falls by about 18 uW, and the tail keeps 0.156 V at ss_cold against 0.15 V. An 8 um tail gave 0.781 mV but loaded vbn with four times the gate and took 1.25 us to start at ss_cold.
+
+Calibration rows behind the longer wait
+---------------------------------------
+
+With the bias wait at 20 clocks, cal_done rises 2 us later, and the calibration bench's first release (at 7.1 us) fell inside the search: released_decisions read 1 and offset_mv -44 mV at tt. The bench's release, hold and dark row now come 2 us later.

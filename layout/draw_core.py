@@ -622,10 +622,9 @@ def draw_feedback():
     # inn strap well above the dummy's poly end, out of the p-tap ring on met2.
     # The far inn column and the strap couple to rst_b alone. The li up the switch drain to the
     # end of its gate and a met1 flap over the gate's upper part, clear of the out via, make up
-    # for them on rst, and the strap height trims the rest: 0.1 um of height moves about 1 aF
-    # between the two. The switch's poly runs on 0.25 um past its diffusion under the flap, so
-    # that rst carries 2.7 aF more than rst_b (47.2 and 44.5 aF extracted). That centres the
-    # release charge over the four corners (-1.06 to +1.11 mV, reset_switch bench in core.toml).
+    # for them on rst, and the strap height trims the rest. The switch's poly runs on 0.25 um
+    # past its diffusion under the flap, so that rst carries a few attofarads more than rst_b,
+    # which centres the release charge over the four corners (feedback_injection in core.toml).
     strap_y = DUMMY_W + 1.5
     riser_x = 0.8
     sheet.rect("li", -0.085, DUMMY_W / 2, 0.085, SWITCH_W + 0.25)
@@ -707,7 +706,7 @@ def draw_feedback():
     for x in (0.2, ring_right - w_tap / 2):
         sheet.rect("m2", x - 0.07, strap_y + 0.3, x + 0.07, stack_y + 0.25)
         sheet.via1(x, outer[3] - w_tap / 2)
-    # a full met4 plate over capm added about 0.7 fF from inn to out in Magic's extraction,
+    # a full met4 plate over capm adds inn to out coupling in parallel with Cf,
     # so the top plate is contacted by two vias at its near edge instead
     sheet.rect("capm", cap_left, cap_bottom, cap_left + CF_W, cap_bottom + CF_L)
     for x in (riser_x - 0.2, riser_x + 0.2):
