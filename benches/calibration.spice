@@ -17,13 +17,13 @@ vvref vref_source 0 0.75
 rvref vref_source vref 1k
 
 * rows after calibration
-* release with the word line low at 9.1 us and hold 2.9 us later, as a row does,
-* then a dark row: pixel reset from 12.5 us, release at 13.6 us, read from 13.9 us
-vrow_rst row_rst_source 0 pwl(0 {vdd} 9.1u {vdd} 9.102u 0 12.5u 0 12.502u {vdd} 13.6u {vdd} 13.602u 0)
+* release with the word line low at 7.9 us and hold 2.9 us later, as a row does,
+* then a dark row: pixel reset from 11.3 us, release at 12.4 us, read from 12.7 us
+vrow_rst row_rst_source 0 pwl(0 {vdd} 7.9u {vdd} 7.902u 0 11.3u 0 11.302u {vdd} 12.4u {vdd} 12.402u 0)
 rrow_rst row_rst_source row_rst 100
-vrow_sample row_sample_source 0 pwl(0 {vdd} 12u {vdd} 12.002u 0 12.5u 0 12.502u {vdd} 16.5u {vdd} 16.502u 0)
+vrow_sample row_sample_source 0 pwl(0 {vdd} 10.8u {vdd} 10.802u 0 11.3u 0 11.302u {vdd} 14.7u {vdd} 14.702u 0)
 rrow_sample row_sample_source row_sample 100
-vword word_source 0 pwl(0 0 12.5u 0 12.505u {vdd} 13u {vdd} 13.005u 0 13.9u 0 13.905u {vdd})
+vword word_source 0 pwl(0 0 11.3u 0 11.305u {vdd} 11.8u {vdd} 11.805u 0 12.7u 0 12.705u {vdd})
 rword word_source word 100
 
 * channel, logic and column
@@ -37,7 +37,7 @@ xcontrol clk pwr_ok dec row_rst row_sample trim4 trim3 trim2 trim1 trim0 rst sam
 
 .control
 save v(vdd) v(vref) v(bus) v(xdut.xcore.hold) v(xdut.xcore.ref_hold) v(xdut.xcore.sample_buffered) v(xdut.xcore.cmp_clk_buffered) v(xdut.xcore.rst_buffered) v(cal_done) v(cal_error) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 1n 17u 0 1n
+tran 1n 15.2u 0 1n
 
 * calibration time from supply valid
 let supply_share = v(vdd) / vecmax(v(vdd))
@@ -74,11 +74,11 @@ meas tran difference_during find hold_difference at=$&during_compare
 let kickback_mv = (difference_during - difference_before) * 1000
 
 * trimmed offset: the level after release with the word line low, then a dark row
-meas tran reset_level avg v(xdut.xcore.hold) from=8.85u to=9.05u
-meas tran trimmed_level avg v(xdut.xcore.hold) from=12.2u to=12.45u
-meas tran trimmed_bus avg v(bus) from=12.2u to=12.45u
-meas tran reference_level avg v(vref) from=12.2u to=12.45u
-meas tran dark_level avg v(xdut.xcore.hold) from=16.7u to=16.95u
+meas tran reset_level avg v(xdut.xcore.hold) from=7.65u to=7.85u
+meas tran trimmed_level avg v(xdut.xcore.hold) from=11u to=11.25u
+meas tran trimmed_bus avg v(bus) from=11u to=11.25u
+meas tran reference_level avg v(vref) from=11u to=11.25u
+meas tran dark_level avg v(xdut.xcore.hold) from=14.9u to=15.15u
 let offset_mv = (trimmed_level - reference_level) * 1000
 let release_step_mv = (trimmed_level - reset_level) * 1000
 let follower_shift_mv = (trimmed_level - trimmed_bus) * 1000

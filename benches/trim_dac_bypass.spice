@@ -1,9 +1,9 @@
 jalcar trim dac filter bypass
 .param code=16
 
-* supply ramp of 1 us with pwr_ok at its end, bias_fast falling 3.6 us after pwr_ok
+* supply ramp of 1 us with pwr_ok at its end, bias_fast falling 2.4 us after pwr_ok, as the logic does
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-vbias_fast bias_fast_source 0 dc 0 pwl(0 0 1u {vdd} 4.6u {vdd} 4.6001u 0)
+vbias_fast bias_fast_source 0 dc 0 pwl(0 0 1u {vdd} 3.4u {vdd} 3.4001u 0)
 rbias_fast bias_fast_source bias_fast 100
 bfold_a fold_a 0 v = max(v(vdd) - 0.3, 0)
 bfold_b fold_b 0 v = max(v(vdd) - 0.3, 0)
@@ -40,14 +40,14 @@ tran 2n 6u 0 10n
 let vbd = v(xdac.vbd)
 
 * the last time before bias_fast falls that vbd is more than 1 mV from its filtered value, from pwr_ok
-let distance = abs(vbd - $vbd_final) * (time lt 4.6u)
+let distance = abs(vbd - $vbd_final) * (time lt 3.4u)
 meas tran last_outside when distance=1m cross=last
 let bypass_settle_us = (last_outside - 1u) * 1e6
 echo "bypass_settle_us = $&bypass_settle_us"
 
 * step on vbd from the switch's charge when bias_fast falls
-meas tran before find vbd at=4.59u
-meas tran after find vbd at=4.8u
+meas tran before find vbd at=3.39u
+meas tran after find vbd at=3.6u
 let bypass_step_mv = (after - before) * 1e3
 echo "bypass_step_mv = $&bypass_step_mv"
 .endc

@@ -120,7 +120,7 @@ The four corners of every run are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_
 Calibration sequence
 --------------------
 
-pwr_ok low holds the logic in reset with rst, sample and bias_fast high and the trim word at 16. After pwr_ok rises, two clocks pass in the reset synchroniser and the logic waits 20 clocks (4.0 us) for the bias. bias_fast stays high for the first 16 clocks of the wait, which closes the bypass across the resistor of the trim DAC's bias filter so that the units reach their current quickly. It falls 4 clocks before the first trial, and the search then nulls the small step that opening the bypass leaves. Five trials then follow, MSB first, three clocks each.
+pwr_ok low holds the logic in reset with rst, sample and bias_fast high and the trim word at 16. After pwr_ok rises, two clocks pass in the reset synchroniser and the logic waits 14 clocks (2.8 us) for the bias. bias_fast stays high for the first 10 clocks of the wait, which closes the bypass across the resistor of the trim DAC's bias filter so that the units reach their current quickly. It falls 4 clocks before the first trial, and the search then nulls the small step that opening the bypass leaves. Five trials then follow, MSB first, three clocks each.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,7 @@ pwr_ok low holds the logic in reset with rst, sample and bias_fast high and the 
      - high in the second half
      - hold compared with ref_hold, the bit is cleared when dec is high (hold above ref_hold)
 
-A higher code raises the held level. cal_done rises 37 clock edges after pwr_ok (7.40 us at 5 MHz), and the calibration bench measures CAL_TIME_US us from supply valid at every corner. rst stays high through the whole search, so every decision is taken with the reset switch closed and the trim word only changes while the reset loop holds the output.
+A higher code raises the held level. cal_done rises 31 clock edges after pwr_ok (6.20 us at 5 MHz), and the calibration bench measures CAL_TIME_US us from supply valid at every corner. rst stays high through the whole search, so every decision is taken with the reset switch closed and the trim word only changes while the reset loop holds the output.
 
 After cal_done, rst and sample follow row_rst and row_sample, and cmp_clk stays low. The hand-over is free of glitches only if row_rst and row_sample are high when cal_done rises, and the row sequencer must hold them so.
 

@@ -17,8 +17,8 @@ module jalcar_ctrl (
   // is high. The bypass opens BYPASS_CLOCKS into the bias wait, and the rest
   // of the wait lets the output settle from the step that opening leaves,
   // so the search nulls that step.
-  localparam int WAIT_CLOCKS   = 20;
-  localparam int BYPASS_CLOCKS = 16;
+  localparam int WAIT_CLOCKS   = 14;
+  localparam int BYPASS_CLOCKS = 10;
   localparam int TRIAL_CLOCKS  = 3;
   localparam logic [4:0] WAIT_LAST    = 5'(WAIT_CLOCKS - 1);
   localparam logic [4:0] BYPASS_END   = 5'(BYPASS_CLOCKS);

@@ -227,19 +227,19 @@ def test_too_few_columns_fail(params):
 
 # calibration timing
 
-def test_calibration_takes_37_clocks(params):
+def test_calibration_takes_31_clocks(params):
     run = calibration.calibrate(params, 1e-6)
     assert run.supply_valid == pytest.approx(0.95e-6)
-    assert run.done_after_valid == pytest.approx(7.4e-6)
-    assert run.done == pytest.approx(8.35e-6)
+    assert run.done_after_valid == pytest.approx(6.2e-6)
+    assert run.done == pytest.approx(7.15e-6)
     assert run.bias_ready == pytest.approx(1.45e-6)
     faster = calibration.calibrate(dataclasses.replace(params, clock_hz=10e6), 1e-6)
-    assert faster.done_after_valid == pytest.approx(3.7e-6)
+    assert faster.done_after_valid == pytest.approx(3.1e-6)
 
 
 def test_bias_must_settle_before_the_bypass_opens(params):
-    assert calibration.calibrate(dataclasses.replace(params, startup_s=3.2e-6), 1e-6).bias_settled
-    assert not calibration.calibrate(dataclasses.replace(params, startup_s=3.3e-6), 1e-6).bias_settled
+    assert calibration.calibrate(dataclasses.replace(params, startup_s=2.0e-6), 1e-6).bias_settled
+    assert not calibration.calibrate(dataclasses.replace(params, startup_s=2.1e-6), 1e-6).bias_settled
 
 
 def test_sweep_covers_the_ramps(params):

@@ -7,10 +7,10 @@ module jalcar_ctrl_tb;
   localparam realtime TIME_LIMIT = 5ms;
 
   // search schedule in rising clock edges after pwr_ok rises
-  // The reset synchroniser takes two clocks before the twenty of the bias wait,
-  // and the bypass of the DAC's bias filter opens sixteen clocks into the wait.
-  localparam int BYPASS_OPEN  = 18;
-  localparam int FIRST_TRIAL  = 22;
+  // The reset synchroniser takes two clocks before the fourteen of the bias wait,
+  // and the bypass of the DAC's bias filter opens ten clocks into the wait.
+  localparam int BYPASS_OPEN  = 12;
+  localparam int FIRST_TRIAL  = 16;
   localparam int TRIAL_CLOCKS = 3;
   localparam int TRIALS       = 5;
   localparam int DONE_CLOCK   = FIRST_TRIAL + TRIALS * TRIAL_CLOCKS;
