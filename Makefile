@@ -87,7 +87,7 @@ test: rtl layout unit review
 	@cat signoff/pending
 
 # block benches of the design review, which no locked row uses, four runs at a time
-REVIEW_BENCHES := comparator reset_switch sample_switch reset_noise
+REVIEW_BENCHES := comparator comparator_park reset_switch sample_switch reset_noise
 CORNERS := tt ss_cold ss_hot ff_cold
 REVIEW_RUNS := $(foreach bench,$(REVIEW_BENCHES),$(foreach corner,$(CORNERS),$(bench)-$(corner)))
 

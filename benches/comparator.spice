@@ -16,8 +16,8 @@ vinn_level inn_level 0 pwl(0 0.7495 205n 0.7495 205.1n 0.7505 405n 0.7505 405.1n
 vtrack track 0 pwl(0 1 90n 1 90.1n 0 210n 0 210.1n 1 290n 1 290.1n 0 410n 0 410.1n 1 490n 1 490.1n 0)
 btrack_p inp_level inp i = (v(inp_level) - v(inp)) * v(track) * 1m
 btrack_n inn_level inn i = (v(inn_level) - v(inn)) * v(track) * 1m
-chold inp 0 2.4p
-cref_hold inn 0 2.4p
+chold inp 0 3.35p
+cref_hold inn 0 3.35p
 
 xcomparator vdd 0 clk inp inn dec comparator
 cdec dec 0 10f

@@ -15,8 +15,8 @@ vinp inp_source 0 {0.75 + difference / 2}
 vinn inn_source 0 {0.75 - difference / 2}
 rinp inp_source inp 1e12
 rinn inn_source inn 1e12
-chold inp 0 2.4p
-cref_hold inn 0 2.4p
+chold inp 0 3.35p
+cref_hold inn 0 3.35p
 
 xcomparator vdd 0 clk inp inn dec comparator
 cdec dec 0 10f

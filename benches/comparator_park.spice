@@ -8,8 +8,8 @@ rclk clk_source clk_in 100
 xclock clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * hold at full scale and ref_hold at the reference, each gate through a 0 V probe
-chold hold 0 2.4p
-cref_hold ref_hold 0 2.4p
+chold hold 0 3.35p
+cref_hold ref_hold 0 3.35p
 .ic v(hold)=1.25 v(ref_hold)=0.75
 vprobe_p hold inp 0
 vprobe_n ref_hold inn 0
