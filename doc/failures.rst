@@ -149,3 +149,17 @@ Calibration rows behind the longer wait
 ---------------------------------------
 
 With the bias wait at 20 clocks, cal_done rises 2 us later, and the calibration bench's first release (at 7.1 us) fell inside the search: released_decisions read 1 and offset_mv -44 mV at tt. The bench's release, hold and dark row now come 2 us later.
+
+Hold droop from the comparator's floating tail
+----------------------------------------------
+
+With the transfer bench keeping the hold through the converter's 1.5 us window, the full-scale held level at fast process, 1.98 V and 105 C rose by 0.37 mV over the window with 2.4 pF holds (0.27 mV with 3.35 pF) against 0.25 mV, while a dark level did not move. A 0 V sense source in a copy of the channel put 0.52 nA into the hold from the comparator's input (``signoff sim signoff/jalcar.toml transfer --corner ff_cold --at temp=105``). With its clock low the comparator's tail floated and crept up after each decision, so the gate on the 1.25 V hold kept moving charge; the comparator_park bench read 1.6 nA on the inp gate (0.67 mV/us on 2.4 pF) at every corner at 105 C. The tail is now pulled to vdd while the clock is low, as the pair's drains already were, so the pair has no channel between decisions and each hold returns to its value. The parking bench reads no current on either input, and the droop over the window is -0.02 mV at fast process, 1.98 V and 105 C.
+
+Comparator offset
+-----------------
+
+The calibrated offset spread only from 1.72 to 1.81 mV sigma untrimmed to 1.40 to 1.72 mV trimmed, because the search ends where the comparator reads zero. The comparator_offset bench (a bisection of the input difference over three clocked decisions a step) gave the old cell 1.71 mV sigma at tt over 20 samples. A regression on each device's threshold draw split it into the pair (1.21 mV), the latch nfets (0.57 mV) and the drain precharge pfets (0.52 mV), which clamp the drains after the pair's channel charge lifts them above vdd. The pair is now 32/6 in four fingers, the latch nfets 8/0.5 and the drain precharge pfets 4/0.5, and the tail switch runs from a clock delayed by two inverters so that it turns on only after the park and precharge devices are off. The bench gives 0.63 to 0.68 mV sigma at the four corners (20 samples each).
+
+With the larger pair three more faults appeared in the comparator bench. The half-size kickback-cancelling capacitors lost dec while the clock was low (dec_held_margin -1.02 at ss_cold), because the losing latch node shared charge with a drain whose capacitor had a large channel; they are removed. Both latch nodes dipped below the sense inverters' threshold together before parting, which glitched dec and timed the up-decision on the glitch (4.9 against 7.1 ns at ss_hot); the first sense inverters are now skewed to trip lower. The bench's flip current had assumed 2 pF holds and gave -0.72 mV instead of -1 mV in the second trial; it now tracks each level and releases it before the edge.
+
+The calibrated offset's sigma (offset_sigma row, 1.0 mV) is still missed: 1.47 mV at tt over 20 samples in the comparator's own run. The level in reset after calibration spreads by 0.67 mV, but the release step after calibration, which lies outside the loop, spreads by 1.11 mV on its own. This is one attempt; the row stays in signoff/pending. The larger pair also moves the calibrated level by about +1.2 mV: at the decision, 1.5 ns after the clock edge, hold minus ref_hold moves by -0.85 to -1.3 mV for a common-mode drop of 80 to 107 mV, so the two nodes' fast-edge capacitance differs by about 1.15% outside the comparator. A 76/1 balance gate in the bus buffer in place of 80/1 moved it from -1.2 to -0.8 mV at tt in a scratch copy; it is not changed.
