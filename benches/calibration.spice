@@ -54,18 +54,21 @@ let released = compare_high * (rst_share lt 0.5)
 let points = length(compare_high)
 let compare_rises = compare_high[1,points-1] - compare_high[0,points-2]
 let released_rises = released[1,points-1] - released[0,points-2]
-let comparator_clocks = mean(compare_rises gt 0.5) * (points - 1)
+let search_rises = compare_rises * (time[1,points-1] gt 2u)
+let comparator_clocks = mean(search_rises gt 0.5) * (points - 1)
 let released_decisions = mean(released_rises gt 0.5) * (points - 1)
 
 * level in reset at code 16, held for the first trial before its comparator clock
 let sample_share = v(xdut.xcore.sample_buffered) / vecmax(v(vdd))
-meas tran first_hold when sample_share=0.5 fall=1
+* the kit buffers pass a glitch while the supply ramps, so the search's edges are
+* looked for from 2 us on, where the logic is still in its bias wait
+meas tran first_hold when sample_share=0.5 fall=1 td=2u
 let untrimmed_at = first_hold + 50n
 meas tran untrimmed_level find v(xdut.xcore.hold) at=$&untrimmed_at
 meas tran untrimmed_reference find v(vref) at=$&untrimmed_at
 
 * comparator kickback across the first comparator clock
-meas tran first_compare when compare_share=0.5 rise=1
+meas tran first_compare when compare_share=0.5 rise=1 td=$&first_hold
 let before_compare = first_compare - 5n
 let during_compare = first_compare + 50n
 let hold_difference = v(xdut.xcore.hold) - v(xdut.xcore.ref_hold)

@@ -1,6 +1,6 @@
 # Jalcar
 
-Jalcar is one column readout channel for a 256-row passive-pixel CMOS image sensor on SKY130 (sky130A, 1.8 V devices). A folded-cascode charge amplifier holds the column bitline at a virtual ground of 0.75 V and turns the charge of the selected pixel into voltage on a 20 fF feedback capacitor, 8 uV for each electron. A sample-and-hold keeps the settled level and a body-tied source follower drives it onto the 2 pF column bus. At every power-up the channel calibrates its own column offset: with every pixel off and the amplifier held in reset, a StrongARM comparator compares the held level with a second hold capacitor that samples the reference, and a 5-bit successive-approximation search in SystemVerilog sets a current trim DAC in the amplifier's folding nodes, three clocks a trial; the amplifier is released after the last decision. The channel works over 1.62 to 1.98 V and -40 to 105 C.
+Jalcar is one column readout channel for a 256-row passive-pixel CMOS image sensor on SKY130 (sky130A, 1.8 V devices). A folded-cascode charge amplifier holds the column bitline at a virtual ground of 0.75 V and turns the charge of the selected pixel into voltage on a 20 fF feedback capacitor, 8 uV for each electron. A sample-and-hold keeps the settled level and a body-tied source follower drives it onto the 2 pF column bus. At every power-up the channel calibrates its own column offset: with every pixel off and the amplifier held in reset, a StrongARM comparator compares the held level with a second hold capacitor that samples the reference, and a 5-bit successive-approximation search in SystemVerilog sets a current trim DAC in the amplifier's folding nodes, three clocks a trial; the amplifier is released after the last decision. The DAC's gate bias passes a low-pass filter, bypassed by the logic's bias_fast through the bias wait, and the comparator is parked between decisions so that it draws nothing from the holds. The channel works over 1.62 to 1.98 V and -40 to 105 C.
 
 ## Block diagram
 
@@ -14,11 +14,11 @@ Jalcar is one column readout channel for a 256-row passive-pixel CMOS image sens
                                 └────────────────┴──────┘          sample low)           │                    │
                                                             vref ── sample_hold ── ref_hold                   │
                                           fold_a, fold_b ◄── trim_dac ◄── trim[4:0] ◄── control logic ◄───────┘
-                                                                        (rst, sample, cmp_clk, cal_done)
+                                                             (rst, sample, cmp_clk, bias_fast, cal_done)
   iref 5 uA, vref 0.75 V, clk 5 MHz and pwr_ok come from the bench.
 ```
 
-The second sample_hold on the amplifier output (the keeper) connects its 2.4 pF whenever sample is low, so the amplifier sees the same load while a row is held. Without it a reset with the hold open left 43 degrees of phase margin (schematic, 2 pF holds).
+The second sample_hold on the amplifier output (the keeper) connects its 3.35 pF whenever sample is low, so the amplifier sees the same load while a row is held. Without it a reset with the hold open left 43 degrees of phase margin (schematic, 2 pF holds).
 
 | File | Contents |
 |---|---|
@@ -35,7 +35,7 @@ The second sample_hold on the amplifier output (the keeper) connects its 2.4 pF 
 | crossings/ | the three crossing corners, outside CI (doc/crossings.rst) |
 | doc/ | the datasheet with its curves, the model's records, design review, design failures, crossings, the drawn leaves and the plot scripts |
 
-The feedback block holds Cf (a 2.965 um square cap_mim_m3_1 with 0.54 fF of drawn wiring beside it), one lvt nfet reset gate of 2.4/0.15 and a 1.03/0.22 dummy on rst_b, both in a p-well of their own tied to vref over deep n-well, and the inverter that makes rst_b. The OTA has input cascodes and a gain-boosted nfet output cascode; the trim DAC is 31 separate 0.5/13 units of 0.25 uA on a gate bias of their own, a step of 0.5 uA between fold_a and fold_b. The bus buffer carries a second 80/1 gate on ref_hold, with drain, source and body on the bus, so comparator kickback sees equal inputs.
+The feedback block holds Cf (a 2.965 um square cap_mim_m3_1 with 0.54 fF of drawn wiring beside it), one lvt nfet reset gate of 2.4/0.15 and a 1.03/0.22 dummy on rst_b, both in a p-well of their own tied to vref over deep n-well, and the inverter that makes rst_b. The OTA has input cascodes and a gain-boosted nfet output cascode; the trim DAC is 31 separate 0.5/13 units of 0.25 uA on a gate bias of their own, a step of 0.5 uA between fold_a and fold_b. That gate bias comes from 32 diode units at 8 uA through 2.4 MOhm of high_po poly onto about 12 pF of lvt gates and MIM (a pole of 4.6 to 6.9 kHz), with an lvt bypass across the resistor while bias_fast is high. The OTA's tail (186/4) mirrors vbn directly, and the comparator's input pair is 32/6 in four fingers with its tail parked at vdd while its clock is low. The bus buffer carries a second 80/1 gate on ref_hold, with drain, source and body on the bus, so comparator kickback sees equal inputs.
 
 ![ota](doc/ota.png) ![trim_dac](doc/trim_dac.png) ![feedback](doc/feedback.png)
 
@@ -90,7 +90,7 @@ Both install the Python packages of requirements.txt first. `.ci/run` also insta
 
 ## Verification
 
-signoff/jalcar.toml is a configuration of kind models. It includes the locked signoff/jalcar.limits.toml unchanged and names one deck for each bench; the drawn leaves and the kit driver cells are [[cell]] entries with their layout, so every channel bench simulates their extraction. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_cold (1.98 V, -40 C), with high MIM and resistor models on the slow corners and low on the fast one. Transient benches use gear integration with chgtol of 1e-17, because a charge error on the summing node reaches the output divided by Cf. The transfer and linearity benches measure the gain first and rescale their pixel charge to a 0.5 V swing at each corner. The start-up bench times the channel's whole supply current to 1% of its final value, which covers the OTA's bias and everything mirrored from it. The planted fault tests/faults/follower_body_to_vss.patch ties the follower's body to vss and must fail the typical conversion gain.
+signoff/jalcar.toml is a configuration of kind models. It includes the locked signoff/jalcar.limits.toml unchanged and names one deck for each bench; the drawn leaves and the kit driver cells are [[cell]] entries with their layout, so every channel bench simulates their extraction. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_cold (1.98 V, -40 C), with high MIM and resistor models on the slow corners and low on the fast one. Transient benches use gear integration with chgtol of 1e-17, because a charge error on the summing node reaches the output divided by Cf, and every simulation runs with gmin of 1e-15, so that leakage and not the solver's conductance sets every drift. The transfer and linearity benches measure the gain first and rescale their pixel charge to a 0.5 V swing at each corner. The transfer bench then keeps the hold through the converter's 1.5 us window with the amplifier reset one clock behind it and prints the held level's change over it (droop_mv). The noise bench runs the read configuration at trim codes 1, 16 and 30, with a noiseless 1e12 H choke as the dc path across Cf, prints each code's noise and the largest as noise_mv, and splits the worst code's noise into device groups, among them the DAC filter's resistor. The calibration bench prints bus_dark_mv, the calibrated dark level at the bus minus vref, for each mismatch sample. The start-up bench times the channel's whole supply current to 1% of its final value, which covers the OTA's bias and everything mirrored from it. The planted fault tests/faults/follower_body_to_vss.patch ties the follower's body to vss and must fail the typical conversion gain.
 
 Three command benches run beside the decks. The model bench (measure/model_bench.py) runs short block runs of the channel core at the corner for the OTA's gm, open-loop gain over the swing, slew current and capacitances, computes the Python model's row time and runs its own transistor transfer deck, and prints their difference (model_agreement) and the model's row time, which a row of the project's own holds to 2 us. The logic bench (rtl/tb/run_logic.py) runs the self-checking Icarus testbench, with a calibration for every final code, both rails with cal_error, a pwr_ok drop in mid search and the hand-over at cal_done, and the reset test that counts unknown outputs. The flow bench (flow/run_flow.sh) takes rtl/jalcar_ctrl.sv through OpenROAD-flow-scripts on sky130hd at 5 MHz with the slow and fast Liberty and a 5% derate, and prints the setup and hold slack and the routing DRC and antenna counts. The planted faults tests/faults/ota_tail_half.patch (the OTA's tail mirror at half its ratio, in the schematic and the drawing together) must fail the row transfer and the model's row time, and tests/faults/rtl_decision_polarity.patch (the search's decision inverted) must fail the logic bench.
 
