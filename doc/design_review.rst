@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the requirements, the block plan and the locked limits, and the findings below were fixed in the plan. A second set of cases came later from a reading of the plan and the specification, and a third from the review of the whole channel at typical. Every case is listed with the run that covers it now. Figures are from runs of the channel (``signoff sim signoff/jalcar.toml BENCH --corner CORNER``, ``make review`` or the whole ``signoff run``) with the drawn ota, trim_dac and feedback leaves extracted and the rest schematic, unless a row says otherwise; block benches outside the project are named as such.
+The plan was reviewed before design work against the requirements, the block plan and the locked limits, and the findings below were fixed in the plan. A second set of cases came later from a reading of the plan and the specification, a third from the review of the whole channel at typical, and a fourth from the review of the drawn core, the model and the datasheet. Every case is listed with the run that covers it now. Figures are from runs of the channel (``signoff sim signoff/jalcar.toml BENCH --corner CORNER``, ``make review`` or the whole ``signoff run``) with the drawn ota, trim_dac and feedback leaves extracted and the rest schematic, unless a row says otherwise; block benches outside the project are named as such.
 
 First review
 ------------
@@ -18,8 +18,8 @@ First review
    * - 1
      - A pfet_01v8 comparator pair has almost no overdrive at 0.75 V inputs at ss_cold, so every trial reads a stale decision.
      - blocks the design
-     - nfet_01v8_lvt StrongARM pair of 49 um2 a device, outputs precharged high into a NAND latch.
-     - comparator bench (make review): 1 mV decided in 8.3 ns rising and 8.5 ns falling at ss_cold, 5.3 to 6.8 ns at the other corners, dec held through clock low at 98.8% of the supply or better. calibration_time and offset rows.
+     - nfet_01v8_lvt StrongARM pair, now 32/6 in four fingers (192 um2 a device, fourth review 25), outputs precharged high into a NAND latch.
+     - comparator bench (make review): 1 mV decided in 7.4 ns at ss_cold and 4.2 to 6.6 ns at the other corners (comparator helper runs of the bench), dec held through clock low. calibration_time and offset rows.
    * - 2
      - The search nulls the level with every word line low, but a dark row adds the access switch's charge.
      - misses the offset row
@@ -28,13 +28,13 @@ First review
    * - 3
      - Comparator kickback moves the floating hold capacitor while a driven vref does not.
      - misses the offset row
-     - ref_hold samples vref through a second sample_hold, so kickback and pedestal are common mode. The comparator also cancels its own kickback.
-     - calibration bench, kickback_mv (hold minus ref_hold across the first comparator clock): 0.22 to 0.43 mV at the four corners and -0.23 to 0.78 mV over the 20 mismatch samples of each, inside the 1 mV budget since the follower's gate is balanced on ref_hold (third review, 16).
+     - ref_hold samples vref through a second sample_hold, so kickback and pedestal are common mode.
+     - calibration bench, kickback_mv (hold minus ref_hold 50 ns after the first comparator clock): means of 0.38 to 0.51 mV at the four corners and -0.13 to 1.24 mV over their 20 mismatch samples, against the 1.1 mV budget (one ss_cold sample read 13.5 mV from a supply-ramp glitch of the kit buffer that the bench took for the first clock; the bench now looks from 2 us on).
    * - 4
      - The noise budget took gamma of 2/3, so noise at 105 C on low MIM reaches 1.4 to 1.9 mV.
      - misses the noise row
-     - 2 pF hold capacitor, 0.5 um and longer mirror and DAC sinks, noise budgeted at ff and 105 C.
-     - noise row at every corner: 0.62 to 0.84 mV (a .noise estimate), met. The bench prints the noise of each device group; with the OTA extracted its devices form one group: at ff_cold the OTA gives 0.79 mV, the trim DAC 0.19 mV and the bench's own sources 0.20 mV.
+     - 3.35 pF holds with the OTA's tail, pair and folding sources scaled with them, 0.5 um and longer mirror and DAC sinks, noise budgeted at ff and 105 C.
+     - noise row at every corner at codes 1, 16 and 30: 0.568 to 0.776 mV (a .noise estimate), met. The bench prints the noise of each device group at the worst code; with the OTA extracted its devices form one group.
    * - 5
      - A regular-threshold reset gate is nearly off at ss_cold, and a wide one injects beyond the trim range.
      - misses stability_reset or the offset row
@@ -43,8 +43,8 @@ First review
    * - 6
      - The pair and tail leave less than 0.15 V across the tail at ss_cold, and the bus sink shares vbn.
      - margin at risk
-     - Pair near gm/Id of 20 (48/1 at 21 uA), tail and bus sink for a saturation voltage of 0.1 V or less.
-     - transfer bench prints tail_drain_v and sink_drain_v: 0.158 V and 0.221 V at ss_cold, the lowest of the four corners.
+     - Pair near gm/Id of 20 (67.2/0.5 at about 30 uA a side), tail and bus sink for a saturation voltage of 0.1 V or less.
+     - transfer bench prints tail_drain_v and sink_drain_v: about 0.156 V across the tail at ss_cold, the lowest of the four corners.
    * - 7
      - A fixed 0 to 10 fC sweep never reaches the top of the swing on high MIM and overdrives the OTA on low MIM.
      - row not tested as specified
@@ -100,27 +100,27 @@ Third review
      - Every trial released the reset switch before its comparator clock, so each decision, and the final code, kept one sample of the OTA noise frozen at release.
      - misses the offset row, unseen by noiseless runs
      - The logic holds rst high through the whole search, three clocks a trial, changes the trim word only with the switch closed and releases the amplifier after cal_done. The release charge is then untrimmed and is centred over the corners by the dummy and the drawn coupling.
-     - calibration bench: released_decisions is 0 at every corner (project row), calibration takes 5.30 us; offset rows at every corner.
+     - calibration bench: released_decisions is 0 at every corner (project row), calibration takes 6.10 us; offset rows at every corner.
    * - 11
      - A reset while a row is held took the OTA's 2 pF load away.
      - misses stability_reset in use
      - The keeper hold loads the output while sample is low, and the stability bench reports the lower margin of both hold states.
-     - stability_reset: 63.1 degrees at ff_cold at worst.
+     - stability_reset: 61.0 degrees at ss_cold at worst.
    * - 12
      - The offset rows sampled mismatch at typical only.
      - offset under mismatch unproven
      - The locked offset rows name the four corners and signoff draws 20 seeds at each; the make target that stood in is gone.
-     - offset row: -6.7 to 4.2 mV (mean and 3 sigma) over the four corners.
+     - offset row: -3.3 to 5.3 mV (mean and 3 sigma) over the four corners.
    * - 13
      - The follower's threshold mismatch comes after the comparator and reaches the bus untrimmed.
      - column offset at the bus unreported
      - The calibration bench prints follower_shift_mv, and a project row holds its spread.
-     - follower_spread row: sigma 0.65 mV at every corner (20 samples each).
+     - follower_spread row: sigma 0.59 to 0.60 mV at every corner (20 samples each).
    * - 14
      - Row time was taken on the hold node, and at ss_hot the held level climbed by about 0.5 mV/us from junction leakage into the summing node.
      - row transfer at 105 C uncertain
      - Row time is measured on the bus. The reset switch and its dummy share one inn diffusion and sit in a p-well of their own on vref over deep n-well, so the summing node's junctions see no bias.
-     - transfer bench: row_transfer 1.64 us at ss_hot; drift_mv_per_us 0.05 to 0.18 at the four corners.
+     - transfer bench: row_transfer 1.68 us at ss_hot; drift_mv_per_us 0.0005 to 0.16 at the four corners.
    * - 15
      - The trim word changed on the edge that closed the reset switch, and the output swung at each trial start.
      - stress on the loop
@@ -130,24 +130,88 @@ Third review
      - Comparator kickback reached -2.05 mV over the mismatch samples.
      - margin
      - The kickback landed on two unequal nodes: the hold carried the follower's gate and ref_hold did not. A second 80/1 gate on ref_hold, its drain, source and body on the bus, balances them.
-     - calibration bench, kickback_mv: -0.23 to 0.78 mV over the 20 samples at each corner.
+     - calibration bench, kickback_mv: -0.13 to 1.24 mV over the 20 samples at each corner.
    * - 17
      - The first residual budget left out kickback, the hold pedestal mismatch and the drift from release to hold.
      - misses the offset row
      - Every term is now inside the simulated offset rows, which run the calibration and the release at every corner under mismatch.
-     - offset row (met, worst -6.7 mV at ss_hot), feedback_injection row in signoff/core.toml.
+     - offset row (met, worst 5.3 mV at ff_cold), feedback_injection row in signoff/core.toml.
    * - 18
      - With decisions in reset, any unbalanced coupling from rst or rst_b to inn stays in the output, and the drawn block puts rst beside inn.
      - misses the offset row after extraction
      - rst and rst_b reach inn through matched gate heads at equal distance from the inn column, and the inn riser runs between vss shields. A deliberate 2.7 aF more on rst than on rst_b, set by a met1 flap over the gate's end, centres the release charge over the corners.
-     - signoff/core.toml, feedback_injection row on the extracted block at every corner (-1.06 to +1.11 mV) and feedback_on_resistance; offset rows with the extracted core.
+     - signoff/core.toml, feedback_injection row on the extracted block at every corner (-1.07 to +0.99 mV) and feedback_on_resistance; offset rows with the extracted core.
    * - 19
      - A follower of 20 um2 spreads by about 1.2 mV sigma outside the loop.
      - column offset at the bus over 10 mV
      - Follower at 80/1 (four fingers), with its balance device of the same size.
-     - follower_spread row. Residual and follower spread combined give -7.1 to 4.6 mV (mean and 3 sigma) over the corners (README).
+     - follower_spread row, and bus_offset_spread: the calibrated dark level at the bus spreads by 1.02 to 1.29 mV sigma about its mean (fourth review, 26).
    * - 20
      - A crossings configuration inside signoff/ would add to every CI run.
      - CI time
      - crossings/ holds the three crossing corners, run once through ``signoff sim`` by ``make crossings``.
      - doc/crossings.rst: every figure inside its limit or budget.
+
+Fourth review
+-------------
+
+The drawn core, the model and the datasheet were read with runs of their own, and the cases below came of it. Figures are from the last whole ``signoff run signoff/jalcar.toml`` (schematic channel with the extracted ota, trim_dac and feedback) and ``signoff run signoff/core.toml`` unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The noise bench held the trim at code 16, where the DAC's shared gate bias reaches both folding nodes almost equally. At code c the difference is 2c - 31 units, and at ff_cold and 105 C codes 1 and 30 read 1.254 and 1.082 mV against 0.854 mV at code 16.
+     - misses the noise row for columns far from mid-code
+     - The noise bench runs codes 1, 16 and 30 and prints the largest. The DAC's gate bias passes 2.4 MOhm of high_po poly onto about 12 pF (pole 4.6 to 6.9 kHz) from a diode branch at 8 uA, and the OTA's tail mirrors vbn directly, since the tail bias chain's noise turned differential at the extreme codes (doc/failures.rst).
+     - noise row and noise_every_code (0.85 mV) at every corner: 0.568 to 0.776 mV, the most at code 1 at ff_cold (codes 16 and 30 read 0.714 and 0.719 mV there), a .noise estimate. dac_filter_noise row: the filter resistor's own noise, 0.058 to 0.102 mV at code 1, must stay above zero, because the kit's xhigh poly is noiseless in ngspice.
+   * - 22
+     - The 1 GOhm dc path across Cf put its pole with Cf at 8 kHz, inside the band, and lowered the noise below it.
+     - figure flattered
+     - A noiseless 1e12 H choke in the noise and stability benches.
+     - noise and stability benches.
+   * - 23
+     - Transient benches ran at the default gmin, which set the drift and moved the row time.
+     - figures set by the solver
+     - gmin of 1e-15 in both configurations' options.
+     - transfer bench: drift_mv_per_us 0.0005 to 0.16 over the corners, the most at ss_hot; row_transfer 1.68 us at ss_hot.
+   * - 24
+     - At full scale and 105 C the held level climbed 0.12 to 0.16 mV/us, because the comparator's tail floated while its clock was low and its input on the hold conducted.
+     - margin at risk
+     - The comparator's tail is pulled to vdd with its drains while the clock is low, and the tail switch runs from a delayed clock.
+     - droop row at every corner and droop_fast_hot (fast process, 1.98 V, 105 C), 0.25 mV over the converter's 1.5 us window: -0.027 to -0.004 mV. comparator_park bench (make review): no current into either input.
+   * - 25
+     - The search ends where the comparator reads zero, so it carries the comparator's offset, and the calibrated spread narrowed only to 1.40 to 1.72 mV sigma. The datasheet said the comparator's offset was nulled.
+     - false claim, margin
+     - Comparator pair 32/6 in four fingers, latch nfets 8/0.5, drain precharge pfets 4/0.5: 0.63 to 0.68 mV sigma over 20 samples at each corner (comparator_offset bench). The datasheet's sentence is corrected.
+     - offset_sigma row (1.0 mV): 0.82 to 1.15 mV, missed at tt, ss_hot and ff_cold, and listed in signoff/pending. The release step after calibration lies outside the loop and spreads by 0.6 to 1.0 mV sigma on its own over the corners.
+   * - 26
+     - The column offset at the bus was given by adding two spreads in power, not per sample.
+     - figure not measured
+     - The calibration bench prints bus_dark_mv, the calibrated dark level at the bus minus vref, for each sample. Its mean is the follower's shift, common to every column, and its spread about the mean is the column offset at the bus.
+     - bus_offset_spread row (reported): sigma 1.02 to 1.29 mV, 3 sigma 3.1 to 3.9 mV, about means of -530 to -437 mV.
+   * - 34
+     - ``make channel``, the main job, failed on a clean clone because it did not build the drawn core's GDS.
+     - the main job fails for a new user
+     - The target builds the layout, and .ci/run runs ``make channel`` before ``make test``.
+     - .ci/run.
+   * - 38
+     - A filter pole far below the band leaves every DAC unit off at the first trial, so the search runs to a rail.
+     - blocks calibration, offset and start-up
+     - The logic's bias_fast closes a bypass across the filter's resistor from power-up through the first 10 clocks of a 14-clock bias wait, then opens it 4 clocks before the first trial, so the search nulls the step it leaves.
+     - core.toml rows on the trim DAC: pole 4.6 to 6.9 kHz (10 kHz), settled within 1 mV 1.09 to 1.91 us after pwr_ok (2.4 us, when the bypass opens) and a step of -0.59 to -0.32 mV (1 mV). calibration_time 6.10 us and startup 0.88 us at worst, and the logic bench checks bias_fast in every clock.
+   * - 41
+     - The droop row named no read length, and droop acts from each hold's opening to its conversion.
+     - row unfounded
+     - The datasheet names the converter's window, 1.5 us from the hold's opening, and the transfer bench holds through it with the amplifier reset one clock behind.
+     - droop rows, as for 24.
+
+The larger comparator pair also moved the calibrated level by about +1.2 mV at tt: at the decision, 1.5 ns after the clock edge, hold and ref_hold drop by 80 to 107 mV together and differ by about 1.15% of that, which is outside the comparator (the two nodes' fast-edge capacitance). It is inside the offset row's mean and is not trimmed out. One ss_cold mismatch sample of the last whole run read a dark step of +21.6 mV against -6 to -8 mV in the others; dark_step_mv is printed and holds no row, and its cause was not found.
+
+The trim step grew smaller with the OTA's larger input gm: 0.68 mV at ff_cold (model bench), which leaves a range of about +/-10.5 mV there against the +/-14.5 mV budget. The untrimmed offset reaches -6.4 to 6.4 mV (mean and 3 sigma) over the corners, and no sample of the last whole run ended at code 0 or 31.

@@ -47,28 +47,33 @@ The full reference is doc/datasheet.rst, with every row, its source and its curv
 |---|---|---|---|---|
 | conversion gain, typical | 7.6 to 8.4 uV/e | 7.94 uV/e | tt | met |
 | conversion gain, every corner | 6 to 10 uV/e | 6.72 to 9.44 uV/e | ss_cold, ff_cold | met |
-| row transfer to 1/512 of 0.5 V, on the bus | 2 us | 1.64 us | ss_hot | met (1 us stretch missed) |
-| INL over 0.5 V | 0.5% | 0.068% | ff_cold | met |
-| residual offset at the hold, mean and 3 sigma | +/-10 mV | -6.7 to 4.2 mV | ss_hot, ff_cold; every corner, 20 samples each | met |
-| untrimmed offset, mean and 3 sigma | reported | -7.1 to 5.7 mV | every corner, 20 samples each | reported |
-| calibration time | 10 us | 5.30 us | every corner | met |
-| output noise at 105 C (.noise estimate) | 1 mV | 0.836 mV | ff_cold | met (0.6 mV stretch missed) |
-| power at 1.8 V, 27 C | 350 uW | 217 uW | ss_cold process | met |
-| phase margin, reset | 60 deg | 63.1 deg | ff_cold | met |
-| phase margin, read | 60 deg | 96.0 deg | ff_cold | met |
-| bias start-up, 1 us and 100 us ramps | 2 us | 0.51 us | ss_cold, 1 us ramp | met |
+| row transfer to 1/512 of 0.5 V, on the bus | 2 us | 1.68 us | ss_hot | met (1 us stretch missed) |
+| INL over 0.5 V | 0.5% | 0.023% | ff_cold | met |
+| residual offset at the hold, mean and 3 sigma | +/-10 mV | -3.3 to 5.3 mV | tt, ff_cold; every corner, 20 samples each | met |
+| residual offset at the hold, sigma (project row) | 1.0 mV | 1.15 mV | ff_cold; 0.82 mV at ss_cold, 1.09 at tt and ss_hot | missed, in signoff/pending |
+| untrimmed offset, mean and 3 sigma | reported | -6.4 to 6.4 mV | every corner, 20 samples each | reported |
+| calibration time | 10 us | 6.10 us | every corner | met |
+| output noise at 105 C, largest of codes 1, 16 and 30 (.noise estimate) | 1 mV | 0.776 mV | ff_cold, code 1 | met (0.6 mV stretch missed) |
+| the same against what a CDS read needs (project row) | 0.85 mV | 0.776 mV | ff_cold, code 1 | met |
+| DAC filter resistor's own noise at code 1 (project row, .noise estimate) | above 0.01 mV | 0.058 mV | ss_cold, ss_hot | met |
+| held-level droop over the converter's 1.5 us window (project rows) | +/-0.25 mV | -0.027 mV | ss_hot; -0.017 mV at ff, 1.98 V, 105 C | met |
+| power at 1.8 V, 27 C | 350 uW | 264 uW | ss_cold process | met |
+| phase margin, reset | 60 deg | 61.0 deg | ss_cold | met |
+| phase margin, read | 60 deg | 99.7 deg | tt | met |
+| bias start-up, 1 us and 100 us ramps | 2 us | 0.88 us | ss_hot, 1 us ramp | met |
 | comparator clocks with rst low during calibration (project row) | 0 | 0 | every corner | met |
-| follower spread, sigma of held level minus bus (project row) | 0.8 mV | 0.65 mV | every corner, 20 samples each | met |
-| model row time against the transistor transfer | 15% | 4.0% | ff_cold | met |
-| model's own row time (project row) | 2 us | 1.62 us | ss_hot | met |
-| logic bench, failed checks and searches checked | 0, at least 32 | 0 of 88 | no corner (Icarus) | met |
+| follower spread, sigma of held level minus bus (project row) | 0.8 mV | 0.60 mV | every corner, 20 samples each | met |
+| column offset at the bus, sigma about the mean (project row) | reported | 1.29 mV | ff_cold, 20 samples each | reported |
+| model row time against the transistor transfer | 15% | 7.3% | ff_cold | met |
+| model's own row time (project row) | 2 us | 1.65 us | ss_hot | met |
+| logic bench, failed checks and searches checked | 0, at least 32 | 0 of 89 | no corner (Icarus) | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | no corner | met |
-| flow setup and hold slack, 5% derate | 0 ns | 38.52 ns slow, 0.217 ns fast | sky130_fd_sc_hd Liberty | met |
+| flow setup and hold slack, 5% derate | 0 ns | 38.52 ns slow, 0.218 ns fast | sky130_fd_sc_hd Liberty | met |
 | flow routing DRC and antenna violations | 0 | 0 and 0 | routed logic | met |
 
-The column offset at the bus is the residual at the hold and the follower's spread combined. The follower's mean shift (437 to 530 mV over the corners) is common to every column. With the two spreads added in power, mean and 3 sigma lie between -7.1 mV (ss_hot) and 4.6 mV (ff_cold), from the same 20 samples at each corner. The held level drifts by 0.05 to 0.18 mV/us after the row (transfer bench, drift_mv_per_us, the most at ss_hot).
+The column offset at the bus is taken per sample from bus_dark_mv, the calibrated dark level at the bus minus vref. Its mean is the follower's level shift, -530 mV at ss_cold to -437 mV at ss_hot, which is common to every column. The column offset at the bus is the spread about that mean: 1.02 to 1.29 mV sigma, 3.1 to 3.9 mV at 3 sigma, over 20 samples at each corner. The held level drifts by 0.0005 to 0.16 mV/us while the amplifier tracks (transfer bench, drift_mv_per_us, the most at ss_hot), with gmin at 1e-15.
 
-The drawn core in `signoff run signoff/core.toml` (extracted leaves): zero DRC errors and an LVS match on each leaf; OTA open-loop gain at 1.25 V out 79.5 dB at worst (ss_hot) against 74 dB; DAC steps 0.474 to 0.514 uA over all 32 codes, monotonic; feedback release charge -1.06 to +1.11 mV at the output and on-resistance 0.34 to 1.67 kOhm over the corners (reset_switch bench on the channel). The crossings of the specification's ranges were run once and are recorded in doc/crossings.rst; every figure there is inside its limit.
+The drawn core in `signoff run signoff/core.toml` (extracted leaves): zero DRC errors and an LVS match on each leaf; OTA open-loop gain at 1.25 V out 81.0 dB at worst (ss_hot) against 74 dB; DAC steps 0.474 to 0.514 uA over all 32 codes, monotonic; the DAC's bias filter pole at 4.6 to 6.9 kHz against 10 kHz, its gate bias within 1 mV 1.09 to 1.91 us after pwr_ok with the bypass closed (the logic opens it at 2.4 us) and a step of -0.59 to -0.31 mV when the bypass opens (trim_dac_bypass bench); feedback release charge -1.07 to +0.99 mV at the output and on-resistance 0.34 to 1.66 kOhm over the corners (reset_switch bench on the channel). The crossings of the specification's ranges were run once and are recorded in doc/crossings.rst; every figure there is inside its limit.
 
 The unlocked figures of the same run and of `make review` are in doc/design_review.rst. The main waveform below is from `make curves` (tt, with the extracted core): power-up, the bias wait, five trials in reset, the release after cal_done, then a dark row and a full-scale row.
 
@@ -96,4 +101,4 @@ Three command benches run beside the decks. The model bench (measure/model_bench
 
 signoff/core.toml is a configuration of kind analog for ota, trim_dac and feedback. It includes the locked signoff/core.limits.toml, runs DRC, LVS and extraction on build/gds/, and holds the project's rows on each leaf: the OTA's gain at the top of the swing (benches/core_ota.spice), the DAC's step and monotonicity (benches/core_trim_dac.spice), and the feedback block's release charge and on-resistance inside the channel (benches/reset_switch.spice). The planted fault tests/faults/reset_drain_off_inn.patch leaves the reset switch's drain off the summing node in the drawing and must fail LVS.
 
-`signoff` is the project's sign-off command; only a last line of SIGNOFF PASS is signed off. signoff/pending lists what is not met or not built yet: at present only the follower's deep n-well junction, which is a linear estimate and not the kit's diode.
+`signoff` is the project's sign-off command; only a last line of SIGNOFF PASS is signed off. signoff/pending lists what is not met or not built yet: at present the calibrated offset's sigma (offset_sigma, 1.15 mV at worst against 1.0 mV) and the follower's deep n-well junction, which is a linear estimate and not the kit's diode.
