@@ -20,7 +20,7 @@ rtrim3 trim0_source trim3 100
 rtrim2 trim0_source trim2 100
 rtrim1 trim0_source trim1 100
 rtrim0 trim0_source trim0 100
-vrst rst_source 0 pwl(0 {vdd} 1.6u {vdd} 1.602u 0)
+vrst rst_source 0 pwl(0 {vdd} 1.6u {vdd} 1.602u 0 5.7u 0 5.702u {vdd})
 rrst rst_source rst 100
 vsample sample_source 0 pwl(0 {vdd} 5.5u {vdd} 5.502u 0)
 rsample sample_source sample 100
@@ -41,7 +41,7 @@ cdec dec 0 5f
 
 .control
 save v(xdut.xcore.hold) v(word) v(sample) v(bus) v(xdut.xcore.xota.tail)
-tran 1n 5.6u 0 1n
+tran 1n 7.1u 0 1n
 
 * the full 10 fC, not rescaled, so low MIM swings past 0.5 V
 set wr_singlescale

@@ -19,7 +19,7 @@ Block diagram
                                 └────────────────┴──────┘          sample low)           │                    │
                                                             vref ── sample_hold ── ref_hold                   │
                                           fold_a, fold_b ◄── trim_dac ◄── trim[4:0] ◄── control logic ◄───────┘
-                                                                        (rst, sample, cmp_clk, cal_done)
+                                                             (rst, sample, cmp_clk, bias_fast, cal_done)
 
 The analog channel is the subcircuit ``channel`` in cells/channel.spice, and the control logic is the module ``jalcar_ctrl`` in rtl/jalcar_ctrl.sv. The logic's outputs reach the analog blocks through sky130_fd_sc_hd buffers inside the channel.
 
@@ -36,7 +36,7 @@ The analog channel is the subcircuit ``channel`` in cells/channel.spice, and the
    * - feedback
      - Cf, a 20 fF cap_mim_m3_1, and the lvt reset switch with its dummy and inverter.
    * - sample_hold
-     - Transmission gate with half-size dummies and a 2 pF cap_mim_m3_1. Used for hold, ref_hold and the keeper that loads the amplifier output while a row is held.
+     - Transmission gate with half-size dummies and a 3.35 pF cap_mim_m3_1. Used for hold, ref_hold and the keeper that loads the amplifier output while a row is held.
    * - comparator
      - StrongARM latch with an nfet_01v8_lvt input pair sized for offset, and a NAND set-reset latch. While its clock is low the tail and the pair's drains are parked at vdd, so neither input draws current from its hold.
    * - bus_buffer
@@ -147,7 +147,7 @@ pwr_ok low holds the logic in reset with rst, sample and bias_fast high and the 
      - high in the second half
      - hold compared with ref_hold, the bit is cleared when dec is high (hold above ref_hold)
 
-A higher code raises the held level. cal_done rises 31 clock edges after pwr_ok (6.20 us at 5 MHz), and the calibration bench measures CAL_TIME_US us from supply valid at every corner. rst stays high through the whole search, so every decision is taken with the reset switch closed and the trim word only changes while the reset loop holds the output.
+A higher code raises the held level. cal_done rises 31 clock edges after pwr_ok (6.20 us at 5 MHz), and the calibration bench measures 6.10 us from supply valid at every corner. rst stays high through the whole search, so every decision is taken with the reset switch closed and the trim word only changes while the reset loop holds the output.
 
 After cal_done, rst and sample follow row_rst and row_sample, and cmp_clk stays low. The hand-over is free of glitches only if row_rst and row_sample are high when cal_done rises, and the row sequencer must hold them so.
 
@@ -182,7 +182,7 @@ Every row is listed below with its limit, the worst figure and where it came fro
 Channel
 ~~~~~~~
 
-From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar, verdict PASS).
+From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar, verdict FAIL).
 
 .. list-table::
    :header-rows: 1
@@ -199,120 +199,120 @@ From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar
    * - function_typical
      - conversion gain, whole channel after calibration, typical
      - 7.6 to 8.4 uV/e
-     - 7.94
-     - 7.94
+     - 7.935
+     - 7.935
      - tt
      - schematic, extracted core
      - met on the schematic
    * - function
      - conversion gain, whole channel after calibration, every corner
      - 6 to 10 uV/e
-     - 9.44
-     - 7.94
+     - 9.436
+     - 7.935
      - ff_cold
      - schematic, extracted core
      - met on the schematic
    * - row_transfer
      - row transfer, word line to 1/512 of the 0.5 V swing
      - at most 2 us
-     - 1.641
-     - 1.404
+     - 1.68
+     - 1.446
      - ss_hot
      - schematic, extracted core
      - met on the schematic
    * - row_transfer_stretch
      - row transfer, stretch
      - at most 1 us
-     - 1.641
-     - 1.404
+     - 1.68
+     - 1.446
      - ss_hot
      - schematic, extracted core
      - missed on the schematic (stretch)
    * - inl
      - integral nonlinearity over the 0.5 V swing
      - at most 0.5 %
-     - 0.06773
-     - 0.01329
+     - 0.02323
+     - 0.006935
      - ff_cold
      - schematic, extracted core
      - met on the schematic
    * - offset
      - residual column offset after calibration, mean +/- 3 sigma
      - -10 to 10 mV
-     - -6.718
-     - -6.568 to 2.58
-     - ss_hot, 3sigma of 20 samples
+     - 5.278
+     - -3.256 to 3.271
+     - ff_cold, 3sigma of 20 samples
      - schematic, extracted core
      - met on the schematic
    * - offset_untrimmed
      - column offset before calibration, mean +/- 3 sigma (reported)
      - reported
-     - -7.112 to 5.69
-     - -6.38 to 4.185
+     - -6.447 to 6.358
+     - -5.888 to 4.037
      -
      - schematic, extracted core
      - measured on the schematic (stretch)
    * - calibration_time
      - calibration done after supply valid, 5 MHz clock
      - at most 10 us
-     - 5.301
-     - 5.301
+     - 6.101
+     - 6.101
      - tt
      - schematic, extracted core
      - met on the schematic
    * - noise
      - output noise, read configuration, 1 kHz to 1 GHz, .noise estimate without pixel and reset kTC
      - at most 1 mV
-     - 0.8358
-     - 0.7214
+     - 0.7756
+     - 0.6629
      - ff_cold temp=105
      - schematic, extracted core
      - met on the schematic
    * - noise_stretch
      - output noise, stretch
      - at most 0.6 mV
-     - 0.8358
-     - 0.7214
+     - 0.7756
+     - 0.6629
      - ff_cold temp=105
      - schematic, extracted core
      - missed on the schematic (stretch)
    * - power
      - supply power in row readout, reference current included
      - at most 350 uW
-     - 217.4
-     - 216.2
+     - 264.1
+     - 263.1
      - ss_cold temp=27 vdd=1.8
      - schematic, extracted core
      - met on the schematic
    * - stability_reset
      - OTA loop phase margin, reset configuration
      - at least 60 deg
-     - 63.06
-     - 68.2
-     - ff_cold
+     - 61.01
+     - 70.1
+     - ss_cold
      - schematic, extracted core
      - met on the schematic
    * - stability_read
      - OTA loop phase margin, read configuration
      - at least 60 deg
-     - 96.02
-     - 96.09
-     - ff_cold
+     - 99.72
+     - 99.72
+     - tt
      - schematic, extracted core
      - met on the schematic
    * - startup
      - bias start-up, supply valid to OTA bias within 1% of final, fast and slow supply ramps
      - at most 2 us
-     - 0.5084
-     - 0 to 0.3726
-     - ss_cold ramp=1e-06
+     - 0.8843
+     - 0 to 0.7273
+     - ss_hot ramp=1e-06
      - schematic, extracted core
      - met on the schematic
    * - model_agreement
      - row transfer time, model against the transistor channel
      - at most 15 %
-     - 4.003
-     - 2.553
+     - 7.262
+     - 5.165
      - ff_cold
      - model against the schematic channel
      - met on the schematic
@@ -327,8 +327,8 @@ From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar
    * - logic_cases
      - calibration searches checked, one for each trim code at least
      - at least 32
-     - 88
-     - 88
+     - 89
+     - 89
      - no corner
      - RTL (Icarus)
      - met
@@ -351,8 +351,8 @@ From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar
    * - flow_hold
      - hold slack at the fast corner, 5% derate
      - at least 0 ns
-     - 0.217
-     - 0.217
+     - 0.218
+     - 0.218
      - no corner
      - routed logic (OpenROAD)
      - met
@@ -375,8 +375,8 @@ From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar
    * - model_row_time
      - row transfer time of the Python model, from the OTA's block runs at the corner
      - at most 2 us
-     - 1.615
-     - 1.44
+     - 1.653
+     - 1.521
      - ss_hot
      - model
      - met on the schematic
@@ -391,16 +391,64 @@ From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar
    * - follower_spread
      - spread of the held level minus the bus at the dark level, outside the calibration loop
      - at most 0.8 mV
-     - 0.6494
-     - 0.646
-     - ff_cold, sigma of 20 samples
+     - 0.5986
+     - 0.5944
+     - ss_hot, sigma of 20 samples
      - schematic, extracted core
      - met on the schematic
+   * - noise_every_code
+     - output noise at 105 C, the largest of trim codes 1, 16 and 30, .noise estimate; a correlated double sampling read is sqrt(2) times it
+     - at most 0.85 mV
+     - 0.7756
+     - 0.6629
+     - ff_cold temp=105
+     - schematic, extracted core
+     - met on the schematic
+   * - dac_filter_noise
+     - output noise of the trim DAC's bias filter resistor at code 1, where the DAC's difference is largest; it must be simulated, since a kit resistor that ngspice makes noiseless would flatter every noise figure
+     - at least 0.01 mV
+     - 0.05786
+     - 0.07662
+     - ss_cold temp=105
+     - schematic, extracted core
+     - met on the schematic
+   * - droop
+     - held level at full scale, change over the converter's 1.5 us window with the amplifier reset one clock behind the hold
+     - -0.25 to 0.25 mV
+     - -0.02711
+     - -0.0139
+     - ss_hot
+     - schematic, extracted core
+     - met on the schematic
+   * - droop_fast_hot
+     - held-level droop over the converter's window at fast process, 1.98 V and 105 C, where the hold leaks most
+     - -0.25 to 0.25 mV
+     - -0.01696
+     -
+     - ff_cold temp=105 vdd=1.98
+     - schematic, extracted core
+     - met on the schematic
+   * - offset_sigma
+     - residual column offset after calibration, 1 sigma, which the comparator's own offset sets
+     - at most 1 mV
+     - 1.154
+     - 1.088
+     - ff_cold, sigma of 20 samples
+     - schematic, extracted core
+     - missed on the schematic
+   * - bus_offset_spread
+     - column offset at the bus: spread of the calibrated dark level at the bus about its mean, the follower's common shift, 1 sigma (reported)
+     - reported
+     - 1.018 to 1.289
+     - 1.268
+     -
+     - schematic, extracted core
+     - measured on the schematic (stretch)
 
 Drawn core
 ~~~~~~~~~~
 
-From ``signoff run signoff/core.toml`` (its output folder build/signoff/core, verdict PASS).
+From ``signoff run signoff/core.toml`` (its output folder build/signoff/core, verdict PARTIAL).
 
 .. list-table::
    :header-rows: 1
@@ -417,8 +465,8 @@ From ``signoff run signoff/core.toml`` (its output folder build/signoff/core, ve
    * - ota_gain_top
      - open-loop gain with the output at the top of the swing (1.25 V) and both inputs at 0.75 V
      - at least 74 dB
-     - 79.54
-     - 96.97
+     - 81.02
+     - 97.42
      - ss_hot
      - extracted layout
      - met
@@ -454,26 +502,50 @@ From ``signoff run signoff/core.toml`` (its output folder build/signoff/core, ve
      - tt
      - extracted layout
      - met
+   * - dac_filter_pole
+     - pole of the low-pass filter on the DAC units' gate bias
+     - at most 10 kHz
+     - 6.935
+     - 5.617
+     - ff_cold
+     - extracted layout
+     - met
+   * - dac_bypass_settle
+     - units' gate bias within 1 mV of its filtered value after pwr_ok, bypass closed, 1 us supply ramp
+     - at most 2.4 us
+     - 1.914
+     - 1.455
+     - ss_cold
+     - extracted layout
+     - met
+   * - dac_bypass_step
+     - step on the units' gate bias when the bypass opens
+     - -1 to 1 mV
+     - -0.5926
+     - -0.4669
+     - ff_cold
+     - extracted layout
+     - met
    * - feedback_injection
      - untrimmed reset-switch charge onto Cf from one release, at the output
      - -1.2 to 1.2 mV
-     - 1.106
-     - -0.5772
-     - ff_cold
+     - -1.075
+     - -0.6326
+     - ss_cold
      - extracted layout
      - met
    * - feedback_on_resistance
      - reset-switch on-resistance at 0.75 V
      - at most 4 kOhm
-     - 1.671
-     - 0.6542
+     - 1.662
+     - 0.6529
      - ss_hot
      - extracted layout
      - met
 
 .. end rows
 
-Every binding row is met in these runs. Two stretch rows are missed and gate nothing: the row time is 1.64 us at ss_hot against the 1 us stretch, and the output noise is 0.836 mV at ff_cold and 105 C against the 0.6 mV stretch (a .noise estimate). The bus buffer's p-well to deep n-well junction is a linear 240 fF estimate, not the kit's pw2dn diode, whose cell moved the follower's level by 47 mV and stalled the transient at ss_hot; with the kit's junction parameters and no series resistance the row times match the linear capacitor's (doc/failures.rst, Deep n-well diode model in transient). That item stays open in signoff/pending. The sample_hold, comparator and bus_buffer are simulated from their schematics with estimated wire loads.
+Every binding row of the specification is met in these runs. One row of the project's own is missed and stands in signoff/pending: the calibrated offset's sigma is 0.82 to 1.15 mV against 1.0 mV, because the release step after calibration, outside the loop, spreads by 0.6 to 1.0 mV sigma on its own while the comparator's own offset is 0.63 to 0.68 mV sigma (comparator_offset bench, 20 samples at each corner). Two stretch rows are missed and gate nothing: the row time is 1.68 us at ss_hot against the 1 us stretch, and the output noise is 0.776 mV at ff_cold and 105 C (code 1) against the 0.6 mV stretch (a .noise estimate). The noise rows take the largest of trim codes 1, 16 and 30, and include the DAC filter resistor's own noise. The bus buffer's p-well to deep n-well junction is a linear 240 fF estimate, not the kit's pw2dn diode, whose cell moved the follower's level by 47 mV and stalled the transient at ss_hot; with the kit's junction parameters and no series resistance the row times match the linear capacitor's (doc/failures.rst, Deep n-well diode model in transient). That item stays open in signoff/pending. The sample_hold, comparator and bus_buffer are simulated from their schematics with estimated wire loads.
 
 Model
 -----
