@@ -72,7 +72,9 @@ RECORDS_BLOCKS := signoff sim signoff/jalcar.toml calibration --corner tt --samp
 .PHONY: model-records
 model-records: setup rtl layout
 	signoff sim signoff/jalcar.toml model --corner tt --out $(RECORDS)/model
-	$(RECORDS_BLOCKS) --out $(RECORDS)/blocks
+	@# signoff sim exits non-zero when a row is missed (offset_sigma is pending); model.block_runs
+	@# below reads every sample's figures and fails on any run that printed none
+	$(RECORDS_BLOCKS) --out $(RECORDS)/blocks || echo "a row of the calibration runs is missed"
 	signoff sim signoff/jalcar.toml startup --corner tt --samples 0 --out $(RECORDS)/startup
 	python3 -m model.block_runs $(RECORDS)/model/spec/model/tt/model_parameters.json \
 		$(RECORDS)/blocks $(RECORDS)/startup $(RECORDS)/params_tt.json

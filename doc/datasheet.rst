@@ -550,7 +550,7 @@ Every binding row of the specification is met in these runs. One row of the proj
 Model
 -----
 
-model/ computes the row transfer as charge sharing at the word line's edge, slewing at the OTA's measured slew rate, and single-pole settling with finite gain, tau = NG/(A w0) with the noise gain NG = (Cb + CD + Cin + Cf)/Cf, settled to 1/512 in tau ln(512). It adds the residual offset from the trim step, the comparator's offset, the switch charge and the follower's spread, and the output noise from the noise gain, the load and the OTA's excess factor. The model bench (``python3 -m measure.model_bench``) takes gm, the open-loop gain over the swing, the slew current and the capacitances from short runs of the channel core at each corner, and compares the model's row time with its own transistor transfer run. The long records (INL over 256 charges, the offset over 2,000 columns and the calibration over supply ramps from 1 us to 10 ms) are in doc/model_records.rst, from ``make model-records`` at tt. There the model gives an INL of 0.003% from the measured open-loop gain over the swing, a residual offset at the hold of -6.8 to 2.8 mV at 3 sigma over 2,000 columns with no cal_error, and cal_done 5.40 us after supply valid for every ramp. The transistor channel's INL of 0.013% at tt is larger than the model's, because the model holds only the OTA's finite gain and leaves out the hold and the follower.
+model/ computes the row transfer as charge sharing at the word line's edge, slewing at the OTA's measured slew rate, and single-pole settling with finite gain, tau = NG/(A w0) with the noise gain NG = (Cb + CD + Cin + Cf)/Cf, settled to 1/512 in tau ln(512). It adds the residual offset from the trim step, the comparator's offset, the switch charge and the follower's spread, and the output noise from the noise gain, the load and the OTA's excess factor. The model bench (``python3 -m measure.model_bench``) takes gm, the open-loop gain over the swing, the slew current and the capacitances from short runs of the channel core at each corner, and compares the model's row time with its own transistor transfer run. The long records (INL over 256 charges, the offset over 2,000 columns and the calibration over supply ramps from 1 us to 10 ms) are in doc/model_records.rst, from ``make model-records`` at tt. There the model gives an INL of 0.003% from the measured open-loop gain over the swing, a residual offset at the hold of -3.0 to 3.1 mV at 3 sigma over 2,000 columns with no cal_error, and cal_done 6.20 us after supply valid for every ramp. The transistor channel's INL of 0.007% at tt is larger than the model's, because the model holds only the OTA's finite gain and leaves out the hold and the follower.
 
 Drawn core
 ----------
