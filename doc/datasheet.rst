@@ -170,7 +170,7 @@ The column's converter samples the held level within a window of 1.5 us from the
 
 .. image:: offset.png
 
-The four curves are from ``make curves`` (``signoff sim signoff/jalcar.toml transfer linearity noise calibration``, at the four corners, with 20 fixed-seed mismatch samples at each corner for the offsets) on the schematic channel with the extracted ota, trim_dac and feedback. The noise density is a .noise estimate of the read configuration, without pixel and reset kTC. The offset plot shows each sample's held level minus vref before calibration (at code 16, with the release step added) and after it.
+The four curves are drawn by doc/plot_curves.py from the last whole ``signoff run signoff/jalcar.toml`` (the transfer, linearity, noise and calibration benches at the four corners, with 20 fixed-seed mismatch samples at each corner for the offsets) on the schematic channel with the extracted ota, trim_dac and feedback; ``make curves`` redraws them from runs of their own. The noise density is a .noise estimate of the read configuration, without pixel and reset kTC. The offset plot shows each sample's held level minus vref before calibration (at code 16, with the release step added) and after it.
 
 Characteristics
 ---------------

@@ -10,6 +10,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from measure.linearity import ROWS, held_levels
+from measure.noise_groups import CODES
 from measure.transfer import SETTLED_BAND, hold_instant, row_time
 from measure.waveform import RecordError, crossings, midpoint, read_record, read_table, value_at
 from model.block_runs import read_figures
@@ -72,15 +73,21 @@ def linearity(run, out):
 def noise(run, out):
     figure, axis = plt.subplots(figsize=(7, 3.5))
     for corner in CORNERS:
-        # the noise row is run at 105 C, so its folders carry the temperature
-        path = run / "spec" / "noise" / f"{corner}_temp_105" / "noise_density.dat"
-        header, data = read_table(path)
-        names = [name.lower() for name in header]
-        if "frequency" not in names or "onoise_spectrum" not in names:
-            raise RecordError(f"{path}: no frequency or onoise_spectrum column")
-        frequency = data[:, names.index("frequency")]
-        density = data[:, names.index("onoise_spectrum")]
-        axis.loglog(frequency, density * 1e9, linewidth=0.9, label=f"{corner} at 105 C")
+        # the noise row is run at 105 C, so its folders carry the temperature;
+        # each corner is drawn at the trim code with the most noise
+        spectra = {}
+        for code in CODES:
+            path = run / "spec" / "noise" / f"{corner}_temp_105" / f"noise_density_code{code}.dat"
+            header, data = read_table(path)
+            names = [name.lower() for name in header]
+            if "frequency" not in names or "onoise_spectrum" not in names:
+                raise RecordError(f"{path}: no frequency or onoise_spectrum column")
+            frequency = data[:, names.index("frequency")]
+            density = data[:, names.index("onoise_spectrum")]
+            spectra[code] = (np.trapezoid(density ** 2, frequency), frequency, density)
+        code = max(spectra, key=lambda key: spectra[key][0])
+        _, frequency, density = spectra[code]
+        axis.loglog(frequency, density * 1e9, linewidth=0.9, label=f"{corner} at 105 C, code {code}")
     axis.set_xlabel("frequency, Hz")
     axis.set_ylabel("output density, nV/rtHz")
     axis.legend(fontsize=8)
