@@ -153,7 +153,7 @@ After cal_done, rst and sample follow row_rst and row_sample, and cmp_clk stays 
 
 .. image:: calibration_tt.png
 
-The waveform above is from ``make curves`` (``signoff sim signoff/jalcar.toml channel --corner tt``, the schematic channel with the extracted ota, trim_dac and feedback): power-up, the bias wait, five trials in reset, the release after cal_done, then a dark row and a full-scale row.
+The waveform above is the channel bench at tt (the schematic channel with the extracted ota, trim_dac and feedback) from the last whole ``signoff run signoff/jalcar.toml``, drawn by doc/plot_channel.py; ``make curves`` redraws it from ``signoff sim signoff/jalcar.toml channel --corner tt``. It shows power-up, bias_fast falling 2.4 us after pwr_ok, five trials in reset from code 16 to 16 by way of 24, 20, 18 and 17, the release after cal_done at 7.05 us, then a dark row and a full-scale row.
 
 Row readout
 -----------
@@ -182,7 +182,7 @@ Every row is listed below with its limit, the worst figure and where it came fro
 Channel
 ~~~~~~~
 
-From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar, verdict FAIL).
+From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar, verdict OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -448,7 +448,7 @@ From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar
 Drawn core
 ~~~~~~~~~~
 
-From ``signoff run signoff/core.toml`` (its output folder build/signoff/core, verdict PARTIAL).
+From ``signoff run signoff/core.toml`` (its output folder build/signoff/core, verdict PASS).
 
 .. list-table::
    :header-rows: 1
@@ -529,8 +529,8 @@ From ``signoff run signoff/core.toml`` (its output folder build/signoff/core, ve
    * - feedback_injection
      - untrimmed reset-switch charge onto Cf from one release, at the output
      - -1.2 to 1.2 mV
-     - -1.075
-     - -0.6326
+     - -1.074
+     - -0.6322
      - ss_cold
      - extracted layout
      - met

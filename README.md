@@ -75,7 +75,7 @@ The column offset at the bus is taken per sample from bus_dark_mv, the calibrate
 
 The drawn core in `signoff run signoff/core.toml` (extracted leaves): zero DRC errors and an LVS match on each leaf; OTA open-loop gain at 1.25 V out 81.0 dB at worst (ss_hot) against 74 dB; DAC steps 0.474 to 0.514 uA over all 32 codes, monotonic; the DAC's bias filter pole at 4.6 to 6.9 kHz against 10 kHz, its gate bias within 1 mV 1.09 to 1.91 us after pwr_ok with the bypass closed (the logic opens it at 2.4 us) and a step of -0.59 to -0.31 mV when the bypass opens (trim_dac_bypass bench); feedback release charge -1.07 to +0.99 mV at the output and on-resistance 0.34 to 1.66 kOhm over the corners (reset_switch bench on the channel). The crossings of the specification's ranges were run once and are recorded in doc/crossings.rst; every figure there is inside its limit.
 
-The unlocked figures of the same run and of `make review` are in doc/design_review.rst. The main waveform below is from `make curves` (tt, with the extracted core): power-up, the bias wait, five trials in reset, the release after cal_done, then a dark row and a full-scale row.
+The unlocked figures of the same run and of `make review` are in doc/design_review.rst. The main waveform below is the channel bench at tt from the last whole run (schematic channel with the extracted core): power-up, bias_fast falling 2.4 us after pwr_ok, five trials in reset, the release after cal_done at 7.05 us, then a dark row and a full-scale row.
 
 ![channel at tt](doc/calibration_tt.png)
 
