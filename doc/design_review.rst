@@ -19,7 +19,7 @@ First review
      - A pfet_01v8 comparator pair has almost no overdrive at 0.75 V inputs at ss_cold, so every trial reads a stale decision.
      - blocks the design
      - nfet_01v8_lvt StrongARM pair, now 32/6 in four fingers (192 um2 a device, fourth review 25), outputs precharged high into a NAND latch.
-     - comparator bench (make review): 1 mV decided in 7.4 ns at ss_cold and 4.2 to 6.6 ns at the other corners (comparator helper runs of the bench), dec held through clock low. calibration_time and offset rows.
+     - comparator bench (make review): 1 mV decided in 6.5 ns at ss_cold and 3.6 to 6.1 ns at the other corners with 3.35 pF holds, dec held through clock low at 98.9% of the supply or better. calibration_time and offset rows.
    * - 2
      - The search nulls the level with every word line low, but a dark row adds the access switch's charge.
      - misses the offset row
