@@ -36,7 +36,7 @@ xcontrol clk pwr_ok dec row_rst row_sample trim4 trim3 trim2 trim1 trim0 rst sam
 .option klu
 
 .control
-save v(vdd) v(vref) v(bus) v(xdut.xcore.hold) v(xdut.xcore.ref_hold) v(xdut.xcore.sample_buffered) v(xdut.xcore.cmp_clk_buffered) v(xdut.xcore.rst_buffered) v(cal_done) v(cal_error) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(vdd) v(vref) v(bus) v(xdut.xcore.hold) v(xdut.xcore.ref_hold) v(xdut.xcore.sample_buffered) v(xdut.xcore.cmp_clk_buffered) v(xdut.rst_buffered) v(cal_done) v(cal_error) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 1n 15.2u 0 1n
 
 * calibration time from supply valid
@@ -48,7 +48,7 @@ let cal_time_us = (calibrated - supply_valid) * 1e6
 
 * comparator clocks, and those that found the reset switch open
 let compare_share = v(xdut.xcore.cmp_clk_buffered) / vecmax(v(vdd))
-let rst_share = v(xdut.xcore.rst_buffered) / vecmax(v(vdd))
+let rst_share = v(xdut.rst_buffered) / vecmax(v(vdd))
 let compare_high = compare_share gt 0.5
 let released = compare_high * (rst_share lt 0.5)
 let points = length(compare_high)

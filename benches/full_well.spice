@@ -40,14 +40,14 @@ cdec dec 0 5f
 .option klu
 
 .control
-save v(xdut.xcore.hold) v(word) v(sample) v(bus) v(xdut.xcore.xota.tail)
+save v(xdut.xcore.hold) v(word) v(sample) v(bus) v(xdut.xamp.xota_tail)
 tran 1n 7.1u 0 1n
 
 * the full 10 fC, not rescaled, so low MIM swings past 0.5 V
 set wr_singlescale
 set wr_vecnames
 wrdata transfer.dat v(bus) v(xdut.xcore.hold) v(word) v(sample)
-meas tran tail_drain_v find v(xdut.xcore.xota.tail) at=1.95u
+meas tran tail_drain_v find v(xdut.xamp.xota_tail) at=1.95u
 meas tran sink_drain_v find v(bus) at=1.95u
 .endc
 .end

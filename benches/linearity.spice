@@ -54,7 +54,7 @@ cdec dec 0 5f
 .option klu
 
 .control
-save v(xdut.xcore.hold) v(bus) v(sample) v(xdut.xcore.xota.tail)
+save v(xdut.xcore.hold) v(bus) v(sample) v(xdut.xamp.xota_tail)
 
 * gain run: row 1 carries 10 fC
 tran 1n 9u 0 1n
@@ -69,7 +69,7 @@ tran 1n 40.5u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata linearity.dat v(bus) v(xdut.xcore.hold) v(sample)
-meas tran tail_drain_v find v(xdut.xcore.xota.tail) at=1.35u
+meas tran tail_drain_v find v(xdut.xamp.xota_tail) at=1.35u
 meas tran sink_drain_v find v(bus) at=4.4u
 .endc
 .end

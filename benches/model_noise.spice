@@ -34,7 +34,7 @@ lservo servo ota_inn 1e6
 cinject ota_inn inject 1
 vinject inject 0 dc 0 ac 1
 
-xdut vdd 0 iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel_core
+xdut vdd 0 iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel_open
 
 .control
 set num_threads=1

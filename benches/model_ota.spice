@@ -36,7 +36,7 @@ vgate ota_inn 0 dc {0.75 + gate_shift} ac 0
 vbit bitline 0 dc 0.75 ac 0
 vforce out 0 dc {out_level} ac 0
 
-xdut vdd 0 iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel_core
+xdut vdd 0 iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel_open
 
 .control
 set num_threads=1

@@ -33,7 +33,8 @@ cdec dec 0 5f
 * with Cf lies near 1 Hz, so nothing inside 1 kHz to 1 GHz is shunted.
 ldc bitline out 1e12
 
-xdut vdd 0 iref vref bitline bitline out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel_core
+xamp vdd 0 iref vref rst_buffered bitline out fold_a fold_b vbn bias_fast_buffered trim_buffered4 trim_buffered3 trim_buffered2 trim_buffered1 trim_buffered0 core
+xdut vdd 0 vref vbn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec rst_buffered bias_fast_buffered trim_buffered4 trim_buffered3 trim_buffered2 trim_buffered1 trim_buffered0 channel_core
 
 .option gmin=1e-15
 

@@ -19,7 +19,8 @@ vbias_fast bias_fast 0 0
 cbitline bitline 0 665.6f
 cbus bus 0 2p
 cdec dec 0 5f
-xdut vdd 0 iref vref bitline bitline out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel_core
+xamp vdd 0 iref vref rst_buffered bitline out fold_a fold_b vbn bias_fast_buffered trim_buffered4 trim_buffered3 trim_buffered2 trim_buffered1 trim_buffered0 core
+xdut vdd 0 vref vbn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec rst_buffered bias_fast_buffered trim_buffered4 trim_buffered3 trim_buffered2 trim_buffered1 trim_buffered0 channel_core
 
 .control
 op

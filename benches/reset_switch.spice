@@ -27,7 +27,8 @@ vword word 0 0
 xpixel bitline word photodiode pixel
 xload bitline bus column_load
 itest 0 bitline pwl(0 0 0.5u 0 0.51u 1u 1u 1u 1.01u 0)
-xdut vdd 0 iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel
+* the leaves apart, so that the feedback leaf's own extraction, with resistance, is simulated
+xdut vdd 0 iref vref bitline bitline out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel_open
 
 * KLU for the transient, it breaks only .noise
 * reltol of 1e-3 leaves about 0.3 mV of solver noise on the release step, 1e-5 settles it.
@@ -36,23 +37,23 @@ xdut vdd 0 iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_cl
 .option klu reltol=1e-5 gmin=1e-15
 
 .control
-save v(bitline) v(xdut.out)
+save v(bitline) v(out)
 tran 0.1n 5u 0 1n
 
 * on-resistance across the closed switch, the OTA holding the loop
 meas tran inn_rest find v(bitline) at=0.45u
-meas tran out_rest find v(xdut.out) at=0.45u
+meas tran out_rest find v(out) at=0.45u
 meas tran inn_driven find v(bitline) at=0.95u
-meas tran out_driven find v(xdut.out) at=0.95u
+meas tran out_driven find v(out) at=0.95u
 let reset_on_kohm = ((inn_driven - out_driven) - (inn_rest - out_rest)) / 1u / 1000
 
 * release step at the OTA output
 * Leakage onto the summing node (the pixel's off access gate, the switch junctions) ramps
 * the output after the release, most at ss_hot. The settled ramp from 2 to 3 us after the
 * release is taken back to the release itself.
-meas tran before_release find v(xdut.out) at=1.45u
-meas tran early find v(xdut.out) at=3.5u
-meas tran late find v(xdut.out) at=4.5u
+meas tran before_release find v(out) at=1.45u
+meas tran early find v(out) at=3.5u
+meas tran late find v(out) at=4.5u
 let drift_mv_per_us = (late - early) * 1000
 let reset_injection_mv = (early - before_release) * 1000 - 2 * drift_mv_per_us
 

@@ -33,7 +33,7 @@ vinject ota_inn bitline dc 0 ac 1
 * dc path across the feedback capacitor, a 1e12 H choke: a short at dc, open above a few hertz
 ldc bitline out 1e12
 
-xdut vdd 0 iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel_core
+xdut vdd 0 iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel_open
 
 .option gmin=1e-15
 

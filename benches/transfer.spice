@@ -41,7 +41,7 @@ cdec dec 0 5f
 .option klu
 
 .control
-save v(xdut.xcore.hold) v(word) v(sample) v(bus) v(xdut.xcore.xota.tail)
+save v(xdut.xcore.hold) v(word) v(sample) v(bus) v(xdut.xamp.xota_tail)
 tran 1n 5.6u 0 1n
 
 * gain run, then the charge that gives 0.5 V at this corner
@@ -56,7 +56,7 @@ tran 1n 7.1u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata transfer.dat v(bus) v(xdut.xcore.hold) v(word) v(sample)
-meas tran tail_drain_v find v(xdut.xcore.xota.tail) at=1.95u
+meas tran tail_drain_v find v(xdut.xamp.xota_tail) at=1.95u
 meas tran sink_drain_v find v(bus) at=1.95u
 .endc
 .end

@@ -1,17 +1,34 @@
 .include ota.spice
 .include trim_dac.spice
 .include feedback.spice
+.include core.spice
 .include sample_hold.spice
 .include comparator.spice
 .include bus_buffer.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .subckt channel vdd vss iref vref bitline bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec
-xcore vdd vss iref vref bitline bitline out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel_core
+xamp vdd vss iref vref rst_buffered bitline out fold_a fold_b vbn bias_fast_buffered trim_buffered4 trim_buffered3 trim_buffered2 trim_buffered1 trim_buffered0 core
+xcore vdd vss vref vbn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec rst_buffered bias_fast_buffered trim_buffered4 trim_buffered3 trim_buffered2 trim_buffered1 trim_buffered0 channel_core
 .ends
 
-* the OTA's inverting gate and output are pins here so the loop-gain and noise benches can reach them
-.subckt channel_core vdd vss iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec
+* the leaves apart, with the OTA's inverting gate and output as pins, for the loop-gain and model benches.
+* Each capacitor is the strap of the drawn core on that net: its capacitance in the core's extraction
+* less the sum of it in the leaves' own extractions.
+.subckt channel_open vdd vss iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec
+xota vdd vss iref vref ota_inn out fold_a fold_b vbn ota
+xtrim vdd vss vbn bias_fast_buffered trim_buffered4 trim_buffered3 trim_buffered2 trim_buffered1 trim_buffered0 fold_a fold_b trim_dac
+xfeedback vdd vss rst_buffered bitline out vref feedback
+cstrap_inn bitline vss 0.94f
+cstrap_out out vss 6.34f
+cstrap_fold_a fold_a vss 3.94f
+cstrap_fold_b fold_b vss 3.86f
+cstrap_vbn vbn vss 21.1f
+xcore vdd vss vref vbn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec rst_buffered bias_fast_buffered trim_buffered4 trim_buffered3 trim_buffered2 trim_buffered1 trim_buffered0 channel_core
+.ends
+
+* logic drivers, holds, comparator and bus driver round the amplifier
+.subckt channel_core vdd vss vref vbn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec rst_buffered bias_fast_buffered trim_buffered4 trim_buffered3 trim_buffered2 trim_buffered1 trim_buffered0
 
 * logic drivers
 xbuf_trim4 trim4 vss vss vdd vdd trim_buffered4 sky130_fd_sc_hd__buf_2
@@ -25,11 +42,6 @@ xbuf_sample sample vss vss vdd vdd sample_buffered sky130_fd_sc_hd__buf_4
 xbuf_cmp_clk cmp_clk vss vss vdd vdd cmp_clk_buffered sky130_fd_sc_hd__buf_2
 xbuf_bias_fast bias_fast vss vss vdd vdd bias_fast_buffered sky130_fd_sc_hd__buf_2
 xbuf_dec dec_latched vss vss vdd vdd dec sky130_fd_sc_hd__buf_2
-
-* charge amplifier
-xota vdd vss iref vref ota_inn out fold_a fold_b vbn ota
-xtrim vdd vss vbn bias_fast_buffered trim_buffered4 trim_buffered3 trim_buffered2 trim_buffered1 trim_buffered0 fold_a fold_b trim_dac
-xfeedback vdd vss rst_buffered bitline out vref feedback
 
 * hold and reference hold
 xhold vdd vss sample_buffered out hold sample_hold

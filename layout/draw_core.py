@@ -963,14 +963,116 @@ def draw_ota():
     return sheet
 
 
+def draw_core(leaves):
+    # the three leaves placed in one cell, with the nets between them strapped by hand
+    sheet = Sheet("core")
+    layout = sheet.layout
+
+    def place(name, transform):
+        leaf = leaves[name]
+        cell = layout.create_cell(name)
+        cell.copy_tree(leaf.top)
+        sheet.top.insert(db.DCellInstArray(cell.cell_index(), transform))
+        ports = {}
+        for layer, (number, datatype) in TEXTS.items():
+            for shape in leaf.top.shapes(leaf.layout.layer(number, datatype)).each():
+                point = transform * db.DPoint(shape.dtext.x, shape.dtext.y)
+                ports[shape.dtext.string] = (layer, point.x, point.y)
+        return ports
+
+    # the OTA where it was drawn, Cf at its left beside the inn trunk, the DAC above it
+    # mirrored, so that its folding outputs face the OTA's folding trunks
+    ota = place("ota", db.DTrans(0, 0))
+    feedback_x, feedback_y = -37.0, 66.0
+    feedback = place("feedback", db.DTrans(feedback_x, feedback_y))
+    dac = place("trim_dac", db.DTrans(db.DTrans.M0, db.DVector(-35.14, 265.4)))
+
+    # inn: Cf's riser on met4 straight across to the OTA's inn trunk
+    sheet.rect("m4", feedback_x + 0.435, 72.1, -27.15, 72.8)
+    sheet.rect("m4", -27.65, 71.95, -27.15, 72.95)
+    for y in (72.2, 72.7):
+        sheet.via3(-27.4, y)
+    sheet.label("m4", -30.0, 72.45, "inn")
+
+    # out: up from Cf's bottom plate, round the OTA's left side on met4 and in along the gap
+    # between the OTA's p-well and n-well rings, which holds only supply taps
+    sheet.rect("m3", feedback_x - 0.4, feedback_y + 11.0, feedback_x + 0.6, feedback_y + 12.4)
+    for x in (feedback_x - 0.1, feedback_x + 0.35):
+        sheet.via3(x, feedback_y + 12.0)
+    sheet.rect("m4", feedback_x - 0.35, feedback_y + 11.75, feedback_x + 0.6, 107.98)
+    sheet.rect("m4", feedback_x - 0.35, 107.58, 0.25, 107.98)
+    sheet.rect("m4", -0.25, 107.0, 0.25, 108.3)
+    for y in (107.3, 107.9):
+        sheet.via3(0, y)
+    sheet.label("m4", -20.0, 107.78, "out")
+
+    # vref: the switch well's tap ring to the OTA's inp trunk on met3
+    vref_x, vref_y = feedback_x + 1.0, feedback_y - 1.355
+    sheet.via1(vref_x, vref_y)
+    sheet.via2(vref_x, vref_y)
+    sheet.rect("m3", vref_x - 0.25, vref_y - 0.25, -27.95, vref_y + 0.25)
+    sheet.rect("m3", -28.45, vref_y - 0.25, -27.95, 70.5)
+    sheet.label("m3", -30.0, vref_y, "vref")
+
+    # supplies: the substrate rings bridged on met1, the switch well's n-well ring up to the OTA's pfet ring
+    sheet.rect("m1", -33.0, 60.0, -31.1, 60.6)
+    sheet.via1(feedback_x - 2.765, feedback_y)
+    sheet.rect("m2", feedback_x - 2.925, feedback_y, feedback_x - 2.605, 110.66)
+    sheet.rect("m2", feedback_x - 2.925, 110.34, -30.995, 110.66)
+    sheet.via1(-31.155, 110.5)
+
+    # the DAC's supplies: its inverters' n-well ring down to the OTA's pfet ring, its substrate ring down
+    # the OTA's right side to the end of a vss track of the OTA
+    sheet.via1(15.6, 170.5)
+    sheet.via1(15.6, 176.36)
+    sheet.rect("m2", 15.44, 170.5, 15.76, 176.36)
+    sheet.via1(32.2, 173.315)
+    sheet.rect("m2", 32.04, 100.41, 32.36, 173.315)
+    sheet.rect("m2", 31.0, 100.41, 32.36, 100.73)
+
+    # folding nodes: the OTA's trunks up to the DAC's outputs, each with the same jog
+    for trunk, line in ((2.4, 3.15), (5.6, 4.85)):
+        for y in (175.8, 176.3):
+            sheet.via1(line, y)
+        sheet.rect("m2", line - 0.185, 173.5, line + 0.185, 176.46)
+        for y in (173.75, 174.25):
+            sheet.via2(line, y)
+        sheet.rect("m3", line - 0.25, 159.75, line + 0.25, 174.5)
+        sheet.rect("m3", min(trunk, line) - 0.25, 159.75, max(trunk, line) + 0.25, 160.25)
+        sheet.rect("m3", trunk - 0.25, 147.0, trunk + 0.25, 160.25)
+    sheet.label("m3", 2.4, 155.0, "fold_a")
+    sheet.label("m3", 5.6, 155.0, "fold_b")
+
+    # vbn: the OTA's mirror trunk up the right side on met4 to the DAC's bias mirror
+    for y in (72.9, 73.4):
+        sheet.via3(20.0, y)
+    sheet.rect("m4", 19.6, 72.65, 20.4, 251.9)
+    sheet.rect("m4", 4.25, 251.4, 20.4, 251.9)
+    sheet.via2(4.5, 251.65)
+    sheet.via3(4.5, 251.65)
+    sheet.label("m4", 20.0, 200.0, "vbn")
+
+    # ports with no strap, labelled where their leaf labels them
+    for ports, names in ((ota, ("iref", "vdd", "vss")), (feedback, ("rst",)),
+                         (dac, ("bias_fast", "trim4", "trim3", "trim2", "trim1", "trim0"))):
+        for name in names:
+            layer, x, y = ports[name]
+            sheet.label(layer, x, y, name)
+    return sheet
+
+
 DRAWINGS = (draw_trim_dac, draw_feedback, draw_ota)
 
 
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(folder, exist_ok=True)
+    leaves = {}
     for draw in DRAWINGS:
-        draw().write(folder)
+        leaf = draw()
+        leaf.write(folder)
+        leaves[leaf.name] = leaf
+    draw_core(leaves).write(folder)
 
 
 if __name__ == "__main__":

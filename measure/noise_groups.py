@@ -29,19 +29,30 @@ GROUPS = [
 ]
 
 
-# a drawn OTA is simulated from its extraction, whose devices are numbered (x0, x1, ...),
+# a drawn leaf is simulated from its extraction, whose devices are numbered (x0, x1, ...),
 # so its noise is one group with no split by device
+EXTRACTED = re.compile(r"^x\d+(\.|$)")
 EXTRACTED_OTA = re.compile(r"^xota\.x\d+(\.|$)")
 
-# the trim DAC's only resistor is the filter on its gate bias
+# the bench places the amplifier (OTA, trim DAC and feedback block) beside the channel's back end
+AMPLIFIER = "xamp."
+
+# the trim DAC's only resistor is the filter on its gate bias; the core's other one is the OTA's
+# one-square poly strap
 DAC_FILTER = "xtrim."
+STRAP = "res_generic_po"
 
 CODES = (1, 16, 30)
 
 
 def group_of(path, resistor=False):
-    inner = path.split(".", 1)[1] if path.startswith("xdut.") else None
-    if inner is None:
+    if path.startswith(AMPLIFIER):
+        inner = path[len(AMPLIFIER):]
+        if EXTRACTED.match(inner):
+            return "dac_filter" if resistor and not inner.endswith(STRAP) else "core"
+    elif path.startswith("xdut."):
+        inner = path.split(".", 1)[1]
+    else:
         return "bench"
     if resistor and inner.startswith(DAC_FILTER):
         return "dac_filter"

@@ -107,10 +107,24 @@ def test_a_missing_code_fails(tmp_path):
     ("xdut.xkeeper.xnsw", "hold_switches"),
     ("xdut.xkeeper_delay.x3", "logic_drivers"),
     ("xdut.xbus.xfollow", "bus_buffer"),
+    ("xamp.xota.xina", "input_pair"),
+    ("xamp.xtrim.x7", "trim_dac"),
+    ("xamp.x12", "core"),
     ("vref", "bench"),
 ])
 def test_instances_fall_in_their_group(path, group):
     assert group_of(path) == group
+
+
+@pytest.mark.parametrize("path, group", [
+    ("xamp.x20.x0.rbody", "dac_filter"),
+    ("xamp.x20.x0.rhead", "dac_filter"),
+    ("xamp.x52.rsky130_fd_pr__res_generic_po", "core"),
+    ("xdut.xtrim.xfilter.xsky130_fd_pr__res_xhigh_po_0p35.r0", "dac_filter"),
+    ("rvref", "bench"),
+])
+def test_resistors_of_the_drawn_core(path, group):
+    assert group_of(path, resistor=True) == group
 
 
 def test_record_without_devices_fails(tmp_path):
