@@ -163,3 +163,8 @@ The calibrated offset spread only from 1.72 to 1.81 mV sigma untrimmed to 1.40 t
 With the larger pair three more faults appeared in the comparator bench. The half-size kickback-cancelling capacitors lost dec while the clock was low (dec_held_margin -1.02 at ss_cold), because the losing latch node shared charge with a drain whose capacitor had a large channel; they are removed. Both latch nodes dipped below the sense inverters' threshold together before parting, which glitched dec and timed the up-decision on the glitch (4.9 against 7.1 ns at ss_hot); the first sense inverters are now skewed to trip lower. The bench's flip current had assumed 2 pF holds and gave -0.72 mV instead of -1 mV in the second trial; it now tracks each level and releases it before the edge.
 
 The calibrated offset's sigma (offset_sigma row, 1.0 mV) is still missed: 1.47 mV at tt over 20 samples in the comparator's own run. The level in reset after calibration spreads by 0.67 mV, but the release step after calibration, which lies outside the loop, spreads by 1.11 mV on its own. This is one attempt; the row stays in signoff/pending. The larger pair also moves the calibrated level by about +1.2 mV: at the decision, 1.5 ns after the clock edge, hold minus ref_hold moves by -0.85 to -1.3 mV for a common-mode drop of 80 to 107 mV, so the two nodes' fast-edge capacitance differs by about 1.15% outside the comparator. A 76/1 balance gate in the bus buffer in place of 80/1 moved it from -1.2 to -0.8 mV at tt in a scratch copy; it is not changed.
+
+Trim DAC contacts and inverter strap
+------------------------------------
+
+The second contact column on the steering switches' fold_a and fold_b diffusions was first drawn 0.34 um from the first, which keeps the licon spacing but puts the mcons 0.17 um apart, under the 0.19 um mcon spacing (ct.2 in KLayout and mcon.2 in Magic, ``signoff run signoff/core.toml --only drc,lvs``). The columns are now 0.36 um apart, and the outer diffusion ends are 1.04 um long to keep the licons' enclosure. In the same run the inverters' p-tap strap ended 0.3 um under the top side of the switch column's p-tap ring, which left a sliver of n implant between the two taps' p implants (nsdm.2 and psdm.1). The strap now ends 0.7 um under that side, and it is not joined to the ring, so that it stays the inverters' own tap.

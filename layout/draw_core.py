@@ -260,6 +260,8 @@ def draw_trim_dac():
     MIRROR_ORDER = ["bias_p", "diode", "diode", "bias_p", "bias_p", "diode", "diode", "bias_p"]
     SWITCH_W = [0.5, 0.5, 0.5, 1.0, 1.0]
     SWITCH_L = 0.15
+    # room for a second contact column on fold_a and fold_b
+    FOLD_END = 1.04
     INV_NW = 0.42
     INV_PW = 0.84
     INV_L = 0.15
@@ -299,21 +301,42 @@ def draw_trim_dac():
     height = 2 * sd + UNIT_L
     pitch_x = 1.4
     tracks = ["vbd", "diode", "tail0", "tail1", "tail2", "tail3", "tail4"]
-    # every row has a channel of tracks above it, used or not, so the dummy rows sit as far
+    # every row has a channel of tracks beside it, used or not, so the dummy rows sit as far
     # from the units as the unit rows sit from each other
     row_y = [0.0]
     for line in UNIT_MAP[:-1]:
         row_y.append(snap(row_y[-1] + height + 0.46 + 0.6 * len(tracks) + 0.4 + w_tap + 0.3))
 
+    # row 1 drains into the channel below it and row 3 into the one above it, so the channels
+    # beside the two dummy rows are mirror images
+    down = {1}
+    faces = {row: "below" if row in down else "above" for row, line in enumerate(UNIT_MAP) if line.strip("D")}
+
     def track_y(row, net):
+        if row in down:
+            return row_y[row] - 0.46 - 0.6 * tracks.index(net)
         return row_y[row] + height + 0.46 + 0.6 * tracks.index(net)
 
-    # unit array, sources down to the tap rung below each row
+    # a rung 0.3 um beyond every row side without tracks. The ring keeps 0.75 um from the outer
+    # diffusion on all four sides, the room the gate column needs on the left.
+    ring_gap = 0.75
+    ties = {}
+    for row in range(rows):
+        for side in ("below", "above"):
+            if faces.get(row) != side:
+                outer = (row, side) in ((0, "below"), (rows - 1, "above"))
+                ties.setdefault(row, []).append((side, ring_gap if outer else 0.3))
+
+    # unit array, sources to the rungs beside each row
     taps = {}
     for (row, column), net in sorted(drains.items()):
         x, y = column * pitch_x, row_y[row]
         unit = sheet.upright(x, y, UNIT_W, UNIT_L, sd)
-        sheet.rect("li", unit.li0, y - 0.3 - w_tap / 2, unit.li1, unit.source)
+        for side, gap in ties[row]:
+            if side == "below":
+                sheet.rect("li", unit.li0, y - gap - w_tap / 2, unit.li1, unit.source)
+            else:
+                sheet.rect("li", unit.li0, unit.drain, unit.li1, unit.y1 + gap + w_tap / 2)
         if net is None:
             sheet.rect("li", unit.column - 0.085, unit.source - 0.085, unit.column + 0.085, unit.drain + 0.085)
             for yc in (unit.source, unit.drain):
@@ -322,7 +345,14 @@ def draw_trim_dac():
 
         # the diode's gates on its own drain track, every other gate on the filtered vbd
         gate = "diode" if net == "diode" else "vbd"
-        sheet.upright_gate(unit, track_y(row, gate))
+        # a row facing down has its drain on the bottom
+        if row in down:
+            low, _ = sheet.upright_gate(unit)
+            sheet.rect("m1", unit.column - 0.115, track_y(row, gate), unit.column + 0.115, low + 0.1)
+            unit = Upright(unit.x, unit.y, unit.w, unit.y1, unit.li0, unit.li1, unit.drain, unit.source,
+                           unit.column, unit.gate)
+        else:
+            sheet.upright_gate(unit, track_y(row, gate))
         sheet.via1(unit.column, track_y(row, gate))
         taps.setdefault((row, gate), []).append(unit.column)
 
@@ -332,16 +362,18 @@ def draw_trim_dac():
         sheet.via1(stub, track_y(row, net))
         taps.setdefault((row, net), []).append(stub)
 
-    # p-tap ladder: a ring round the array and a rung under every row
-    left = -0.75 - w_tap
-    right = (columns - 1) * pitch_x + UNIT_W + 0.45 + w_tap
-    bottom = -0.3 - w_tap
-    top = row_y[-1] + height + 0.3 + w_tap
+    # p-tap ladder: the ring round the array and the rungs
+    left = -ring_gap - w_tap
+    right = (columns - 1) * pitch_x + UNIT_W + ring_gap + w_tap
+    bottom = -ring_gap - w_tap
+    top = row_y[-1] + height + ring_gap + w_tap
     sheet.tap_ring("p", left, bottom, right, top)
-    for row in range(1, rows):
-        y = row_y[row] - 0.3
-        sheet.tap_strip("p", left, y - w_tap, right, y, skip=w_tap + 0.2)
-    sheet.label("m1", left + w_tap / 2, (bottom + top) / 2, "vss")
+    for row, sides in ties.items():
+        for side, gap in sides:
+            if gap != 0.3:
+                continue
+            y = row_y[row] - gap - w_tap if side == "below" else row_y[row] + height + gap
+            sheet.tap_strip("p", left, y, right, y + w_tap, skip=w_tap + 0.2)
 
     # buses beside the array
     bus_x = {net: right + 0.66 + 0.6 * index for index, net in enumerate(tracks)}
@@ -352,16 +384,17 @@ def draw_trim_dac():
         sheet.via1(bus_x[net], y)
         bus_span.setdefault(net, []).append(y)
 
-    # columns beside the buses: the bias reference and the switches in p-taps, the mirror and the inverters in n-taps.
+    # columns beside the buses: the bias reference and the switches in p-taps, the mirror in n-taps.
     # The reference stands in two stacks, each with its sources on the tap to its right.
     p_left = bus_x[tracks[-1]] + 0.66
     switch_x = p_left + w_tap + 0.45
-    nfet_x = switch_x + 3 * 0.7 + 2 * SWITCH_L + 0.6
+    nfet_x = switch_x + 2 * FOLD_END + 0.7 + 2 * SWITCH_L + 0.6
+    strap_x = nfet_x + 2 * 0.5 + INV_L + 0.3
     ref_x = [p_left + w_tap + 0.77]
     middle_tap = ref_x[0] + REF_W + 0.35
     ref_x.append(middle_tap + w_tap + 0.77)
     line_x = ref_x[1] + REF_W + 0.45
-    p_right = max(nfet_x + 2 * 0.5 + INV_L + 0.35, line_x + 0.35) + w_tap
+    p_right = max(strap_x + w_tap + 0.3, line_x + 0.35) + w_tap
     n_left = p_right + 0.6
     pfet_x = n_left + w_tap + 0.45
     mirror_x = n_left + w_tap + 0.77
@@ -394,7 +427,6 @@ def draw_trim_dac():
     for x in vbn_columns:
         sheet.via1(x, vbn_y)
     sheet.rect("m2", vbn_columns[0] - 0.16, vbn_y - 0.16, vbn_columns[1] + 0.16, vbn_y + 0.16)
-    sheet.label("m1", vbn_columns[0], vbn_y, "vbn")
 
     # pfet mirror, xbias_pd and xbias_pm interleaved, their gates on one met1 column
     mirror = []
@@ -412,6 +444,7 @@ def draw_trim_dac():
     sheet.rect("m1", column - 0.115, mirror[0][1][0], column + 0.115, mirror[-1][0].drain + 0.115)
     outputs = [unit.drain for unit, _, net in mirror if net == "diode"]
     sheet.rect("m1", diode_line_x - 0.15, outputs[0] - 0.115, diode_line_x + 0.15, outputs[-1] + 0.115)
+    mirror_top = mirror[-1][0].y1 + 0.45 + w_tap
 
     # bias_p from both reference stacks to the mirror's gates on met2
     bias_y = stacks[0][0][0].drain
@@ -425,11 +458,25 @@ def draw_trim_dac():
     base = max(ref_top + 1.0, track_y(rows - 2, tracks[-1]) + 1.0)
     slice_y = [base + bit * slice_pitch for bit in range(5)]
     ring_top = slice_y[-1] + SWITCH_W[-1] + 0.9 + w_tap
-    assert ring_top <= top
+    assert ring_top + 1.8 + 0.25 <= top - w_tap
+    inverter_bottom = slice_y[0] + SWITCH_W[0] - INV_PW - 0.45 - w_tap
+    assert inverter_bottom - mirror_top >= 1.27 + 2 * 0.18
 
     for bit, (y, w) in enumerate(zip(slice_y, SWITCH_W)):
         trim_y, trim_b_y, tail_y = y + w + 0.33, y - 0.33, y + w / 2
-        switch = sheet.mos(switch_x, y, w, SWITCH_L, fingers=2, sd=0.7)
+        switch = sheet.mos(switch_x, y, w, SWITCH_L, fingers=2, sd=0.7, end=FOLD_END)
+        # a second contact column on fold_a and fold_b, joined to the first over its whole length,
+        # since the narrow switches have room for one cut a column
+        for x in (switch.sd[0] - 0.36, switch.sd[2] + 0.36):
+            sheet.contact_column(x, y, y + w)
+        licons = spread(y, y + w, 0.17, 0.17, 0.06)
+        li_low, li_high = licons[0] - 0.175, licons[-1] + 0.175
+        mcons = spread(li_low, li_high, 0.17, 0.19, 0.0)
+        metal_low = min(mcons[0] - 0.145, y + w / 2 - 0.185)
+        metal_high = max(mcons[-1] + 0.145, y + w / 2 + 0.185)
+        for x0, x1 in ((switch.sd[0] - 0.36, switch.sd[0]), (switch.sd[2], switch.sd[2] + 0.36)):
+            sheet.rect("li", x0 - 0.085, li_low, x1 + 0.085, li_high)
+            sheet.rect("m1", x0 - 0.115, metal_low, x1 + 0.115, metal_high)
         sheet.gate_contact(switch, 0, above=True)
         sheet.via1(switch.gates[0], trim_y)
         sheet.gate_contact(switch, 1, above=False)
@@ -441,7 +488,7 @@ def draw_trim_dac():
         sheet.rect("m2", bus_x[tail] - 0.16, tail_y - 0.16, switch.sd[1] + 0.16, tail_y + 0.16)
         bus_span[tail].append(tail_y)
 
-        for x, width, ring_right in ((nfet_x, INV_NW, p_right), (pfet_x, INV_PW, n_right)):
+        for x, width, ring_right in ((nfet_x, INV_NW, strap_x + w_tap / 2), (pfet_x, INV_PW, n_right)):
             inverter = sheet.mos(x, y + w - width, width, INV_L)
             sheet.gate_contact(inverter, 0, above=True)
             sheet.via1(inverter.gates[0], trim_y)
@@ -454,15 +501,46 @@ def draw_trim_dac():
         sheet.label("m2", edge - 0.2, trim_y, "trim%d" % bit)
         sheet.rect("m2", switch.gates[1] - 0.16, trim_b_y - 0.16, drain + 0.16, trim_b_y + 0.16)
 
-    for net, x, height in (("fold_a", switch.sd[0], 0.4), ("fold_b", switch.sd[2], -0.9)):
-        sheet.rect("m1", x - 0.115, slice_y[0], x + 0.115, ring_top + 0.6)
-        sheet.label("m1", x, ring_top + height, net)
-
-    # the switch ring leaves its top side without met1 for fold_a and fold_b
+    # the switch ring leaves its top side without met1 for the fold columns and the inverters' strap
     sheet.tap_ring("p", p_left, bottom, p_right, ring_top, metal="lbr")
-    sheet.tap_ring("n", n_left, bottom, n_right, ring_top)
-    sheet.label("m1", n_right - w_tap / 2, (bottom + ring_top) / 2, "vdd")
+    sheet.tap_ring("n", n_left, bottom, n_right, mirror_top)
     sheet.tap_strip("p", right - w_tap, bottom, p_left + w_tap, bottom + w_tap, skip=w_tap + 0.2)
+
+    # inverter taps: a p-tap strap beside the nfets and an n-tap ring round the pfets in a well of
+    # their own. Each reaches its supply on a met2 line of its own, which lands where the port is
+    # labelled, to keep the inverters' currents out of the units' and the mirror's taps. The strap
+    # ends 0.7 um under the switch ring's top side, room for the implant between them.
+    strap_top = ring_top - w_tap - 0.7
+    sheet.tap_strip("p", strap_x, slice_y[0] - 0.3, strap_x + w_tap, strap_top)
+    sheet.tap_ring("n", n_left, inverter_bottom, n_right, ring_top)
+    port_y = top - w_tap / 2
+    sheet.rect("m1", strap_x + w_tap / 2 - 0.115, strap_top - 0.2, strap_x + w_tap / 2 + 0.115, port_y)
+    for x, y in ((strap_x + w_tap / 2, port_y), (right - w_tap / 2, port_y)):
+        sheet.via1(x, y)
+    sheet.rect("m2", right - w_tap / 2 - 0.16, port_y - 0.16, strap_x + w_tap / 2 + 0.16, port_y + 0.16)
+    sheet.label("m1", right - w_tap / 2, port_y, "vss")
+    supply_x = n_right - w_tap / 2
+    for y in (mirror_top - w_tap / 2, inverter_bottom + w_tap / 2):
+        sheet.via1(supply_x, y)
+    sheet.rect("m2", supply_x - 0.16, mirror_top - w_tap / 2 - 0.16,
+               supply_x + 0.16, inverter_bottom + w_tap / 2 + 0.16)
+    sheet.label("m1", supply_x, mirror_top - w_tap / 2, "vdd")
+
+    # fold_a, fold_b and vbn up to met3 at the top edge, two cuts at every change of layer
+    def riser(x, y, net):
+        for offset in (0.0, 0.32):
+            sheet.via1(x, y + offset)
+        for offset in (0.9, 1.3):
+            sheet.via2(x, y + offset)
+        sheet.rect("m2", x - 0.185, y - 0.16, x + 0.185, y + 1.485)
+        sheet.rect("m3", x - 0.25, y + 0.65, x + 0.25, top)
+        sheet.label("m3", x, top - 0.25, net)
+
+    for net, x in (("fold_a", switch.sd[0]), ("fold_b", switch.sd[2])):
+        sheet.rect("m1", x - 0.115, slice_y[0], x + 0.115, ring_top + 0.82)
+        riser(x, ring_top + 0.5, net)
+    gate_low, gate_high = stacks[1][-1][1]
+    riser(vbn_columns[1], (gate_low + gate_high) / 2 - 0.16, "vbn")
 
     # gate bias filter in a p-tap frame of its own right of the n-taps: the poly bars in series with
     # the bypass switch under them, the gate capacitors beside them and the MIM over both
