@@ -1063,7 +1063,8 @@ def draw_core(leaves):
     ota = place("ota", db.DTrans(0, 0))
     feedback_x, feedback_y = -37.0, 66.0
     feedback = place("feedback", db.DTrans(feedback_x, feedback_y))
-    dac = place("trim_dac", db.DTrans(db.DTrans.M0, db.DVector(-35.14, 265.4)))
+    dac_x, dac_y = -35.78, 265.8
+    dac = place("trim_dac", db.DTrans(db.DTrans.M0, db.DVector(dac_x, dac_y)))
 
     # inn: Cf's riser on met4 straight across to the OTA's inn trunk
     sheet.rect("m4", feedback_x + 0.435, 72.1, -27.15, 72.8)
@@ -1099,36 +1100,31 @@ def draw_core(leaves):
     sheet.rect("m2", feedback_x - 2.925, 110.34, -30.995, 110.66)
     sheet.via1(-31.155, 110.5)
 
-    # the DAC's supplies: its inverters' n-well ring down to the OTA's pfet ring, its substrate ring down
-    # the OTA's right side to the end of a vss track of the OTA
-    sheet.via1(15.6, 170.5)
-    sheet.via1(15.6, 176.36)
-    sheet.rect("m2", 15.44, 170.5, 15.76, 176.36)
-    sheet.via1(32.2, 173.315)
-    sheet.rect("m2", 32.04, 100.41, 32.36, 173.315)
+    # the DAC's supplies: vdd down a met3 line from its port to the OTA's pfet ring, its substrate ring
+    # down the OTA's right side to the end of a vss track of the OTA
+    sheet.via2(dac_x + 54.085, dac_y - 44.0)
+    sheet.rect("m3", dac_x + 53.835, 172.2, dac_x + 54.335, dac_y - 44.0)
+    sheet.via2(dac_x + 54.085, 172.45)
+    sheet.rect("m2", dac_x + 53.925, 170.4, dac_x + 54.245, 172.45)
+    sheet.via1(dac_x + 54.085, 170.4)
+    sheet.via1(32.2, 173.265)
+    sheet.rect("m2", 32.04, 100.41, 32.36, 173.265)
     sheet.rect("m2", 31.0, 100.41, 32.36, 100.73)
 
-    # folding nodes: the OTA's trunks up to the DAC's outputs, each with the same jog
-    for trunk, line in ((2.4, 3.15), (5.6, 4.85)):
-        for y in (175.8, 176.3):
-            sheet.via1(line, y)
-        sheet.rect("m2", line - 0.185, 173.5, line + 0.185, 176.46)
-        for y in (173.75, 174.25):
-            sheet.via2(line, y)
-        sheet.rect("m3", line - 0.25, 159.75, line + 0.25, 174.5)
+    # folding nodes: the DAC's met3 outputs down to the OTA's trunks, each with the same jog
+    for trunk, line in ((2.4, dac_x + 38.76), (5.6, dac_x + 40.8)):
+        sheet.rect("m3", line - 0.25, 159.75, line + 0.25, dac_y - 91.0)
         sheet.rect("m3", min(trunk, line) - 0.25, 159.75, max(trunk, line) + 0.25, 160.25)
         sheet.rect("m3", trunk - 0.25, 147.0, trunk + 0.25, 160.25)
     sheet.label("m3", 2.4, 155.0, "fold_a")
     sheet.label("m3", 5.6, 155.0, "fold_b")
 
-    # vbn: the OTA's mirror trunk up the right side on met4 to the DAC's bias mirror
-    for y in (72.9, 73.4):
-        sheet.via3(20.0, y)
-    sheet.rect("m4", 19.6, 72.65, 20.4, 251.9)
-    sheet.rect("m4", 4.25, 251.4, 20.4, 251.9)
-    sheet.via2(4.5, 251.65)
-    sheet.via3(4.5, 251.65)
-    sheet.label("m4", 20.0, 200.0, "vbn")
+    # vbn: the DAC's met3 input across the gap between the cells and down to the OTA's mirror trunk
+    vbn_x = dac_x + 42.77
+    sheet.rect("m3", vbn_x - 0.25, 171.35, vbn_x + 0.25, dac_y - 91.0)
+    sheet.rect("m3", vbn_x - 0.25, 171.35, 20.25, 171.85)
+    sheet.rect("m3", 19.75, 73.0, 20.25, 171.85)
+    sheet.label("m3", 20.0, 120.0, "vbn")
 
     # ports with no strap, labelled where their leaf labels them
     for ports, names in ((ota, ("iref", "vdd", "vss")), (feedback, ("rst",)),
