@@ -41,8 +41,8 @@ xcpb out vg_cpb fold_b vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.75 nf=4 ad=7.83 
 * Holds fold_b at fold_a, so the output cascode keeps its gain with under 0.15 V across it at the top of the swing.
 * The regular-vt pair has to sit a threshold below the folding nodes while its output drives the lvt cascode gate,
 * which leaves it only 20 to 40 mV above saturation at ss_cold.
-xbna boost_ref fold_a boost_tail vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 uA, moderate inversion for the most vgs
-xbnb vg_cpb fold_b boost_tail vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xbna
+xbna boost_ref fold_a boost_tail vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 ; 2 uA, moderate inversion for the most vgs, two 0.5 um fingers ABBA with xbnb
+xbnb vg_cpb fold_b boost_tail vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 ; matches xbna
 xbpa boost_ref boost_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt, so boost_ref stays above the pair's sources at ss_cold
 xbpb vg_cpb boost_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xbpa
 xbt boost_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=8 ad=4.35 as=4.35 pd=32.9 ps=32.9 ; eight vbn fingers, 4 uA
@@ -52,9 +52,9 @@ xbt boost_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 nf=8 ad=4.35 as=4.35
 xcc vdd vg_cpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=4 nf=3 ad=7.25 as=7.25 pd=51.45 ps=51.45 ; about 0.8 pF, inverted at every corner
 
 * nfet cascode mirror
-xcna mir vbnc sinka vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; gm/Id near 18
-xcnb out vbnc sinkb vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches xcna
-xska sinka mir vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; gm/Id near 4, 4 um for flicker, 40 mV above saturation at ss_hot
-xskb sinkb mir vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; matches xska
+xcna mir vbnc sinka vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 ; gm/Id near 18, two 5 um fingers ABBA with xcnb
+xcnb out vbnc sinkb vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 ; matches xcna
+xska sinka mir vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 nf=2 ad=0.435 as=0.435 pd=4.16 ps=4.16 ; gm/Id near 4, 4 um for flicker, 40 mV above saturation at ss_hot, two 0.75 um fingers ABBA with xskb
+xskb sinkb mir vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 nf=2 ad=0.435 as=0.435 pd=4.16 ps=4.16 ; matches xska
 
 .ends ota

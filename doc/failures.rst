@@ -163,3 +163,12 @@ The calibrated offset spread only from 1.72 to 1.81 mV sigma untrimmed to 1.40 t
 With the larger pair three more faults appeared in the comparator bench. The half-size kickback-cancelling capacitors lost dec while the clock was low (dec_held_margin -1.02 at ss_cold), because the losing latch node shared charge with a drain whose capacitor had a large channel; they are removed. Both latch nodes dipped below the sense inverters' threshold together before parting, which glitched dec and timed the up-decision on the glitch (4.9 against 7.1 ns at ss_hot); the first sense inverters are now skewed to trip lower. The bench's flip current had assumed 2 pF holds and gave -0.72 mV instead of -1 mV in the second trial; it now tracks each level and releases it before the edge.
 
 The calibrated offset's sigma (offset_sigma row, 1.0 mV) is still missed: 1.47 mV at tt over 20 samples in the comparator's own run. The level in reset after calibration spreads by 0.67 mV, but the release step after calibration, which lies outside the loop, spreads by 1.11 mV on its own. This is one attempt; the row stays in signoff/pending. The larger pair also moves the calibrated level by about +1.2 mV: at the decision, 1.5 ns after the clock edge, hold minus ref_hold moves by -0.85 to -1.3 mV for a common-mode drop of 80 to 107 mV, so the two nodes' fast-edge capacitance differs by about 1.15% outside the comparator. A 76/1 balance gate in the bus buffer in place of 80/1 moved it from -1.2 to -0.8 mV at tt in a scratch copy; it is not changed.
+
+OTA matching, double cuts and folding-node wiring
+-------------------------------------------------
+
+Drawn as ABBA with two fingers a side in the quad's lower strip, the mirror sinks' four 4 um gates and their two 4 um dummies made that strip 70.6 um long, against 60.9 um for the longest strip before, and every ring of the OTA takes the width of its longest strip. The sinks now sit beside the last xbt pairs in the vbn mirror ring, which had room, with short sinka and sinkb trunks up to the cascode mirror.
+
+A second via1 beside the stub end did not fit at the boost pair's gates, whose source and drain stubs stood 0.75 um away, nor at out above the pfet cascodes, between vg_cpb gate stubs 0.625 um away. The boost pair's sources and drains are now 0.6 um long, and out is the lowest track of its channel, where its second via1 sits on the stub just below the track.
+
+With the vdd shield trunks beside the folding trunks and the channels in their old order, fold_a extracted to 80.76 fF of wiring and fold_b to 74.79 fF (``signoff extract signoff/core.toml ota``, extracted layout). In each channel above the input cascodes the fold_b track lay nearer the devices, so every fold_a stub there was two track pitches longer, and fold_a ran beside the vbp track between the source rows. fold_a now takes the nearer track above the pfet cascodes and between the source rows, and the two read 77.89 and 77.71 fF in the same extraction.

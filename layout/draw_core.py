@@ -749,14 +749,14 @@ def draw_ota():
     bank = [island(3, 8, shared("vss", [("vbn", net) for net in bank[start:end]]))
             for start, end in ((0, 3), (3, 6), (6, 9), (9, 12), (12, 15), (15, 17), (17, 19))]
 
-    # input quad (xina on A, xinb on B) over the two halves of xtail, with the output mirror
-    # and boost pair below and the input cascodes (ABBA) and bias diodes above
+    # input quad (xina on A, xinb on B) over the two halves of xtail, with the nfet cascode mirror (ABBA)
+    # below and the input cascodes (ABBA), boost pair (ABBA) and bias diodes above
     tail = island(23.25, 4, shared("vss", [("vbn", "tail")] * 2))
     lower = [
         dummy(16.8, 0.5, "vss", True), island(16.8, 0.5, "drain_a inp tail inn drain_b inn tail inp drain_a", True),
         dummy(16.8, 0.5, "vss", True), tail,
-        dummy(10, 1, "vss"), island(10, 1, "sinka vbnc mir"), island(10, 1, "out vbnc sinkb"), dummy(10, 1, "vss"),
-        dummy(1.5, 4, "vss"), island(1.5, 4, "sinka mir vss mir sinkb"), dummy(1.5, 4, "vss"),
+        dummy(5, 1, "vss"), island(5, 1, "sinka vbnc mir"), island(5, 1, "sinkb vbnc out vbnc sinkb"),
+        island(5, 1, "mir vbnc sinka"), dummy(5, 1, "vss"),
     ]
     cascode = lambda nets: island(6, 0.25, nets, True, 0.6)
     upper = [
@@ -764,7 +764,10 @@ def draw_ota():
         dummy(16.8, 0.5, "vss", True), tail, island(10, 2, "vss cascode_foot cascode_foot"),
         dummy(6, 0.25, "vss", True, 0.6), cascode("drain_a vbnc fold_a"), cascode("drain_b vbnc fold_b"),
         cascode("fold_b vbnc drain_b"), cascode("fold_a vbnc drain_a"), dummy(6, 0.25, "vss", True, 0.6),
-        dummy(1, 1, "vss"), island(1, 1, "boost_ref fold_a boost_tail fold_b vg_cpb"), dummy(1, 1, "vss"),
+        # the wider source and drain leave room for a second via1 beside each gate stub
+        dummy(0.5, 1, "vss", sd=0.6),
+        island(0.5, 1, "boost_ref fold_a boost_tail fold_b vg_cpb fold_b boost_tail fold_a boost_ref", sd=0.6),
+        dummy(0.5, 1, "vss", sd=0.6),
         island(10, 1, shared("cascode_foot", [("vbnc", "vbnc")] * 3)),
     ]
 
@@ -784,28 +787,39 @@ def draw_ota():
     branches = island(16, 1.75, shared("vdd", [("vbp", "vbp"), ("vbp", "vbnc")]))
     sources = island(17.25, 1.75, "vdd vdd " + shared("vdd", [("vbp", net) for net in folds]) + " vdd vdd")
 
+    # mirror sinks (ABBA), placed beside the last xbt pairs because in the quad's strip their 4 um
+    # gates and dummies would set the width of every ring
+    sinks = [dummy(0.75, 4, "vss"), island(0.75, 4, "sinka mir vss mir sinkb mir vss mir sinka"), dummy(0.75, 4, "vss")]
+
     # rings from the bottom, channels of tracks and strips of islands alternating; "tap" is a tap rung.
-    # a net listed twice in a channel takes its lower track from the strip below and its upper one from above
+    # a net listed twice in a channel takes its lower track from the strip below and its upper one from above.
+    # fold_a and fold_b change places between channels to even out their stub lengths and neighbours.
+    # out is the lowest track above the pfet cascodes, where its second via1 fits on the stub
     RINGS = [
         ("p", [["vss", "vbn"], [bank[0]], ["iref", "vbp", "vbn"], [bank[1]], ["vss", "vbn"], [bank[2]],
                ["vbp", "vbpc", "tap"], [bank[3]], ["vss", "vbn"], [bank[4]], ["vbpc", "boost_tail"], [bank[5]],
-               ["vss", "vbn"], [bank[6]], ["boost_tail"]]),
+               ["vss", "vbn"], [bank[6]] + sinks, ["boost_tail", "sinka", "mir", "sinkb"]]),
         ("p", [["sinka", "sinkb", "mir", "out", "vbnc", "drain_a", "drain_b", "vss", "tap"], lower,
                ["inp", "inn", "tail", "tap", "vbn", "inn", "inp"], upper,
                ["tap", "vss", "drain_a", "drain_b", "fold_a", "vss", "fold_b", "vbnc", "cascode_foot", "boost_tail",
                 "boost_ref", "vg_cpb"]]),
-        ("n", [["fold_a", "vdd", "fold_b"], cascodes,
-               ["mir", "out", "vbpc", "vg_cpb", "boost_ref", "fold_a", "vdd", "fold_b", "tap"],
-               [space(length(branches)), sources], ["tap", "vbp", "fold_a", "vdd", "fold_b"], [branches, sources],
+        ("n", [["fold_b", "vdd", "fold_a"], cascodes,
+               ["out", "mir", "vbpc", "vg_cpb", "boost_ref", "fold_a", "vdd", "fold_b", "tap"],
+               [space(length(branches)), sources], ["tap", "vbp", "fold_b", "vdd", "fold_a"], [branches, sources],
                ["tap", "vdd", "vbp", "vbnc"]]),
     ]
     # x of the met3 trunk of every net with tracks in more than one channel
     TRUNKS = {
-        "inp": -28.2, "inn": -27.4, "drain_b": -24.8, "drain_a": -23.2, "vbp": -17.0, "vbnc": -13.0,
-        "mir": -1.6, "out": 0.0, "fold_a": 2.4, "fold_b": 5.6, "vbpc": 11.0, "boost_ref": 12.6, "boost_tail": 14.8,
-        "vg_cpb": 17.0, "vbn": 20.0,
+        "inp": -28.2, "inn": -27.4, "drain_b": -24.8, "drain_a": -23.2, "vbp": -17.0, "vbnc": -13.0, "mir": -1.6,
+        "out": 0.0, "fold_a": 2.4, "sinka": 3.2, "sinkb": 4.8, "fold_b": 5.6, "vbpc": 11.0, "boost_ref": 12.6,
+        "boost_tail": 14.8, "vg_cpb": 17.0, "vbn": 20.0,
     }
     PAIRS = [("fold_a", "fold_b"), ("drain_a", "drain_b")]
+    # nets with two cuts at every layer change, and the side of the trunk that takes the second via2.
+    # inp follows inn so the pair stays alike
+    CRITICAL = {"inp": -0.4, "inn": 0.4, "out": 0.4, "fold_a": 0.4, "fold_b": -0.4}
+    # vdd shield trunks and their second via2: one between out and fold_a, its mirror image right of fold_b
+    SHIELDS = {1.2: -0.4, 6.8: 0.4}
     PORTS = ["vdd", "vss", "iref", "inp", "inn", "out", "fold_a", "fold_b", "vbn"]
 
     sheet = Sheet("ota")
@@ -855,6 +869,20 @@ def draw_ota():
         sheet.rect("m1", x - 0.115, min(y0, y1), x + 0.115, max(y0, y1))
         sheet.via1(x, y1)
 
+    def via2_row(xs, y):
+        # one met2 pad under the row, or the pads' overhang beside the track leaves notches
+        for x in xs:
+            sheet.via2(x, y)
+        sheet.rect("m2", min(xs) - 0.185, y - 0.185, max(xs) + 0.185, y + 0.185)
+
+    def second_contact(x, y, direction):
+        # on the stub's side, joined to the first on poly, li and met1
+        far = y + 0.36 * direction
+        sheet.poly_contact(x, far)
+        sheet.rect("poly", x - 0.165, y, x + 0.165, far)
+        sheet.rect("li", x - 0.165, y, x + 0.165, far)
+        sheet.rect("m1", x - 0.145, y, x + 0.145, far)
+
     y = 0.0
     for number, ((kind, ring), places) in enumerate(zip(RINGS, placed)):
         bottom = y
@@ -884,6 +912,8 @@ def draw_ota():
                     assert entry, net
                     if column % 2:
                         xc, yc = sheet.gate_contact(device, column // 2, above=entry in above)
+                        if net in CRITICAL:
+                            second_contact(xc, yc, 1 if entry in above else -1)
                     else:
                         xc, yc = device.sd[column // 2], (device.y0 + device.y1) / 2
                     stub(xc, yc, entry[1], net)
@@ -925,11 +955,40 @@ def draw_ota():
     iref[2].append(-outer - 1.5)
     sheet.label("m2", -outer - 1.5, iref[1], "iref")
 
+    # second via1 at each stub end of a critical net, beside it along the track where that is clear,
+    # else on the stub itself
+    def clear_of_stubs(x, y, net):
+        return all(other[3] == net or abs(other[0] - x) >= 0.46 or other[2] < y - 0.3 or other[1] > y + 0.3
+                   for other in stubs)
+
+    on_stub = []
+    for channel in tracks.values():
+        for net, ty, xs in channel:
+            if net not in CRITICAL:
+                continue
+            for x in sorted(set(xs)):
+                toward = 1 if TRUNKS[net] > x else -1
+                for side in (toward, -toward):
+                    beside = x + 0.32 * side
+                    if clear_of_stubs(beside, ty, net) and all(abs(cut - beside) >= 0.32 or cut == x for cut in xs):
+                        sheet.via1(beside, ty)
+                        xs.append(beside)
+                        break
+                else:
+                    below = any(other[3] == net and other[0] == x and abs(other[2] - 0.16 - ty) < 0.01
+                                for other in stubs)
+                    on_stub.append((channel, net, x, ty - 0.32 if below else ty + 0.32))
+
     # met2 tracks out to their trunks; the tracks of a pair are mirror images in their channel
+    def trunk_ends(net):
+        if net not in TRUNKS:
+            return []
+        return [TRUNKS[net], TRUNKS[net] + CRITICAL[net]] if net in CRITICAL else [TRUNKS[net]]
+
     spans = {}
     for channel in tracks.values():
         for entry in channel:
-            ends = entry[2] + ([TRUNKS[entry[0]]] if entry[0] in TRUNKS else [])
+            ends = entry[2] + trunk_ends(entry[0])
             if entry[0] != "tap":
                 spans[id(entry)] = [min(ends), max(ends)]
         for first, second in PAIRS:
@@ -939,6 +998,14 @@ def draw_ota():
                 axis = min(a[0], b[0]) + max(a[1], b[1])
                 a[:], b[:] = ([min(a[0], axis - b[1]), max(a[1], axis - b[0])],
                               [min(b[0], axis - a[1]), max(b[1], axis - a[0])])
+
+    for channel, net, x, y in on_stub:
+        assert clear_of_stubs(x, y, net), (net, x, y)
+        for other in channel:
+            if other[0] not in (net, "tap") and abs(other[1] - y) < 0.62:
+                x0, x1 = spans[id(other)]
+                assert x < x0 - 0.49 or x > x1 + 0.49, (net, x, y, other[0])
+        sheet.via1(x, y)
 
     reach = {}
     for channel in tracks.values():
@@ -954,12 +1021,21 @@ def draw_ota():
                 if right - left < 0.8:
                     sheet.rect("m1", left, ty - 0.16, right, ty + 0.16)
             if net in TRUNKS:
-                sheet.via2(TRUNKS[net], ty)
+                via2_row(trunk_ends(net), ty)
                 reach.setdefault(net, []).append(ty)
     for net, ys in reach.items():
         sheet.rect("m3", TRUNKS[net] - 0.2, min(ys) - 0.25, TRUNKS[net] + 0.2, max(ys) + 0.25)
         if net in PORTS:
             sheet.label("m3", TRUNKS[net], (min(ys) + max(ys)) / 2, net)
+
+    # shields over the whole length of the folding trunks, tied to every vdd track they cross
+    low = min(reach["fold_a"] + reach["fold_b"]) - 0.25
+    high = max(reach["fold_a"] + reach["fold_b"]) + 0.25
+    ties = [ty for channel in tracks.values() for net, ty, _ in channel if net == "vdd" and low < ty < high]
+    for x, side in SHIELDS.items():
+        sheet.rect("m3", x - 0.2, low, x + 0.2, high)
+        for ty in ties:
+            via2_row([x, x + side], ty)
     return sheet
 
 
