@@ -168,3 +168,12 @@ Trim DAC contacts and inverter strap
 ------------------------------------
 
 The second contact column on the steering switches' fold_a and fold_b diffusions was first drawn 0.34 um from the first, which keeps the licon spacing but puts the mcons 0.17 um apart, under the 0.19 um mcon spacing (ct.2 in KLayout and mcon.2 in Magic, ``signoff run signoff/core.toml --only drc,lvs``). The columns are now 0.36 um apart, and the outer diffusion ends are 1.04 um long to keep the licons' enclosure. In the same run the inverters' p-tap strap ended 0.3 um under the top side of the switch column's p-tap ring, which left a sliver of n implant between the two taps' p implants (nsdm.2 and psdm.1). The strap now ends 0.7 um under that side, and it is not joined to the ring, so that it stays the inverters' own tap.
+
+OTA matching, double cuts and folding-node wiring
+-------------------------------------------------
+
+Drawn as ABBA with two fingers a side in the quad's lower strip, the mirror sinks' four 4 um gates and their two 4 um dummies made that strip 70.6 um long, against 60.9 um for the longest strip before, and every ring of the OTA takes the width of its longest strip. The sinks now sit beside the last xbt pairs in the vbn mirror ring, which had room, with short sinka and sinkb trunks up to the cascode mirror.
+
+A second via1 beside the stub end did not fit at the boost pair's gates, whose source and drain stubs stood 0.75 um away, nor at out above the pfet cascodes, between vg_cpb gate stubs 0.625 um away. The boost pair's sources and drains are now 0.6 um long, and out is the lowest track of its channel, where its second via1 sits on the stub just below the track.
+
+With the vdd shield trunks beside the folding trunks and the channels in their old order, fold_a extracted to 80.76 fF of wiring and fold_b to 74.79 fF (``signoff extract signoff/core.toml ota``, extracted layout). In each channel above the input cascodes the fold_b track lay nearer the devices, so every fold_a stub there was two track pitches longer, and fold_a ran beside the vbp track between the source rows. fold_a now takes the nearer track above the pfet cascodes and between the source rows, and the two read 77.89 and 77.71 fF in the same extraction.
