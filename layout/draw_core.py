@@ -1137,69 +1137,70 @@ def draw_core(leaves):
     # the OTA where it was drawn, Cf at its left beside the inn trunk, the DAC above it
     # mirrored, so that its folding outputs face the OTA's folding trunks
     ota = place("ota", db.DTrans(0, 0))
-    feedback_x, feedback_y = -37.0, 66.0
+    feedback_x, feedback_y = -38.9, 68.0
     feedback = place("feedback", db.DTrans(feedback_x, feedback_y))
-    dac_x, dac_y = -35.78, 265.8
+    dac_x, dac_y = -35.78, 267.6
     dac = place("trim_dac", db.DTrans(db.DTrans.M0, db.DVector(dac_x, dac_y)))
 
     # inn: Cf's riser on met4 straight across to the OTA's inn trunk
-    sheet.rect("m4", feedback_x + 0.435, 72.1, -27.15, 72.8)
-    sheet.rect("m4", -27.65, 71.95, -27.15, 72.95)
-    for y in (72.2, 72.7):
+    sheet.rect("m4", feedback_x + 0.435, 74.1, -27.15, 74.8)
+    sheet.rect("m4", -27.65, 73.95, -27.15, 74.95)
+    for y in (74.2, 74.7):
         sheet.via3(-27.4, y)
-    sheet.label("m4", -30.0, 72.45, "inn")
+    sheet.label("m4", -31.0, 74.45, "inn")
 
     # out: up from Cf's bottom plate, round the OTA's left side on met4 and in along the gap
     # between the OTA's p-well and n-well rings, which holds only supply taps
     sheet.rect("m3", feedback_x - 0.4, feedback_y + 11.0, feedback_x + 0.6, feedback_y + 12.4)
     for x in (feedback_x - 0.1, feedback_x + 0.35):
         sheet.via3(x, feedback_y + 12.0)
-    sheet.rect("m4", feedback_x - 0.35, feedback_y + 11.75, feedback_x + 0.6, 107.98)
-    sheet.rect("m4", feedback_x - 0.35, 107.58, 0.25, 107.98)
-    sheet.rect("m4", -0.25, 107.0, 0.25, 108.3)
-    for y in (107.3, 107.9):
+    sheet.rect("m4", feedback_x - 0.35, feedback_y + 11.75, feedback_x + 0.6, 109.78)
+    sheet.rect("m4", feedback_x - 0.35, 109.38, 0.25, 109.78)
+    sheet.rect("m4", -0.25, 108.8, 0.25, 110.1)
+    for y in (109.1, 109.7):
         sheet.via3(0, y)
-    sheet.label("m4", -20.0, 107.78, "out")
+    sheet.label("m4", -20.0, 109.58, "out")
 
     # vref: the switch well's tap ring to the OTA's inp trunk on met3
     vref_x, vref_y = feedback_x + 1.0, feedback_y - 1.355
     sheet.via1(vref_x, vref_y)
     sheet.via2(vref_x, vref_y)
     sheet.rect("m3", vref_x - 0.25, vref_y - 0.25, -27.95, vref_y + 0.25)
-    sheet.rect("m3", -28.45, vref_y - 0.25, -27.95, 70.5)
-    sheet.label("m3", -30.0, vref_y, "vref")
+    sheet.rect("m3", -28.45, vref_y - 0.25, -27.95, 72.3)
+    sheet.label("m3", -31.0, vref_y, "vref")
 
-    # supplies: the substrate rings bridged on met1, the switch well's n-well ring up to the OTA's pfet ring
-    sheet.rect("m1", -33.0, 60.0, -31.1, 60.6)
+    # supplies: the substrate rings bridged on met1, the switch well's n-well ring up to a vdd track
+    # of the OTA's pfet ring
+    sheet.rect("m1", -35.0, 62.0, -33.0, 62.6)
     sheet.via1(feedback_x - 2.765, feedback_y)
-    sheet.rect("m2", feedback_x - 2.925, feedback_y, feedback_x - 2.605, 110.66)
-    sheet.rect("m2", feedback_x - 2.925, 110.34, -30.995, 110.66)
-    sheet.via1(-31.155, 110.5)
+    sheet.rect("m2", feedback_x - 2.925, feedback_y, feedback_x - 2.605, 111.55)
+    sheet.rect("m2", feedback_x - 2.925, 111.23, -33.0, 111.55)
 
     # the DAC's supplies: vdd down a met3 line from its port to the OTA's pfet ring, its substrate ring
     # down the OTA's right side to the end of a vss track of the OTA
-    sheet.via2(dac_x + 54.085, dac_y - 44.0)
-    sheet.rect("m3", dac_x + 53.835, 172.2, dac_x + 54.335, dac_y - 44.0)
-    sheet.via2(dac_x + 54.085, 172.45)
-    sheet.rect("m2", dac_x + 53.925, 170.4, dac_x + 54.245, 172.45)
-    sheet.via1(dac_x + 54.085, 170.4)
-    sheet.via1(32.2, 173.265)
-    sheet.rect("m2", 32.04, 100.41, 32.36, 173.265)
-    sheet.rect("m2", 31.0, 100.41, 32.36, 100.73)
+    vdd_x = dac_x + 54.085
+    sheet.via2(vdd_x, dac_y - 44.0)
+    sheet.rect("m3", vdd_x - 0.25, 174.2, vdd_x + 0.25, dac_y - 44.0)
+    sheet.via2(vdd_x, 174.45)
+    sheet.rect("m2", vdd_x - 0.16, 172.345, vdd_x + 0.16, 174.45)
+    sheet.via1(vdd_x, 172.345)
+    sheet.via1(34.2, dac_y - 92.535)
+    sheet.rect("m2", 34.04, 102.21, 34.36, dac_y - 92.535)
+    sheet.rect("m2", 33.0, 102.21, 34.36, 102.53)
 
     # folding nodes: the DAC's met3 outputs down to the OTA's trunks, each with the same jog
     for trunk, line in ((2.4, dac_x + 38.76), (5.6, dac_x + 40.8)):
         sheet.rect("m3", line - 0.25, 159.75, line + 0.25, dac_y - 91.0)
         sheet.rect("m3", min(trunk, line) - 0.25, 159.75, max(trunk, line) + 0.25, 160.25)
-        sheet.rect("m3", trunk - 0.25, 147.0, trunk + 0.25, 160.25)
+        sheet.rect("m3", trunk - 0.25, 148.0, trunk + 0.25, 160.25)
     sheet.label("m3", 2.4, 155.0, "fold_a")
     sheet.label("m3", 5.6, 155.0, "fold_b")
 
     # vbn: the DAC's met3 input across the gap between the cells and down to the OTA's mirror trunk
     vbn_x = dac_x + 42.77
-    sheet.rect("m3", vbn_x - 0.25, 171.35, vbn_x + 0.25, dac_y - 91.0)
-    sheet.rect("m3", vbn_x - 0.25, 171.35, 20.25, 171.85)
-    sheet.rect("m3", 19.75, 73.0, 20.25, 171.85)
+    sheet.rect("m3", vbn_x - 0.25, 173.35, vbn_x + 0.25, dac_y - 91.0)
+    sheet.rect("m3", vbn_x - 0.25, 173.35, 20.25, 173.85)
+    sheet.rect("m3", 19.75, 75.0, 20.25, 173.85)
     sheet.label("m3", 20.0, 120.0, "vbn")
 
     # ports with no strap, labelled where their leaf labels them
