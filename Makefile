@@ -102,6 +102,12 @@ review: rtl layout
 			|| { cat $$log; exit 255; }' _ RUN
 	@for run in $(REVIEW_RUNS); do head -1 build/review/$$run.log; done
 
+# release charge with the reset switch and its dummy both 5 nm longer or shorter, and the rst and
+# rst_b couplings onto inn both 10% larger or smaller, run once outside CI and recorded in doc/crossings.rst
+.PHONY: release-robustness
+release-robustness: rtl layout
+	python3 -m measure.release_robustness build/release_robustness
+
 # crossings of the specification's ranges, run once outside CI and recorded in doc/crossings.rst
 CROSSING_CORNERS := ff_hot_low ss_hot_low ff_cold_high
 CROSSING_BENCHES := stability noise startup transfer comparator reset_switch sample_switch

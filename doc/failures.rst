@@ -163,3 +163,53 @@ The calibrated offset spread only from 1.72 to 1.81 mV sigma untrimmed to 1.40 t
 With the larger pair three more faults appeared in the comparator bench. The half-size kickback-cancelling capacitors lost dec while the clock was low (dec_held_margin -1.02 at ss_cold), because the losing latch node shared charge with a drain whose capacitor had a large channel; they are removed. Both latch nodes dipped below the sense inverters' threshold together before parting, which glitched dec and timed the up-decision on the glitch (4.9 against 7.1 ns at ss_hot); the first sense inverters are now skewed to trip lower. The bench's flip current had assumed 2 pF holds and gave -0.72 mV instead of -1 mV in the second trial; it now tracks each level and releases it before the edge.
 
 The calibrated offset's sigma (offset_sigma row, 1.0 mV) is still missed: 1.47 mV at tt over 20 samples in the comparator's own run. The level in reset after calibration spreads by 0.67 mV, but the release step after calibration, which lies outside the loop, spreads by 1.11 mV on its own. This is one attempt; the row stays in signoff/pending. The larger pair also moves the calibrated level by about +1.2 mV: at the decision, 1.5 ns after the clock edge, hold minus ref_hold moves by -0.85 to -1.3 mV for a common-mode drop of 80 to 107 mV, so the two nodes' fast-edge capacitance differs by about 1.15% outside the comparator. A 76/1 balance gate in the bus buffer in place of 80/1 moved it from -1.2 to -0.8 mV at tt in a scratch copy; it is not changed.
+
+Release charge with the reset switch contacted along its width
+--------------------------------------------------------------
+
+With wire resistance extracted (``parasitics = "rc"``), the feedback block drawn with three contacts on the switch's inn side gave 171 Ohm from the inn pin to the switch's drain against 64 Ohm on the out side, and a release charge of -1.25 to -0.43 mV with -1.57 mV at ff_cold. The redraw contacts both sides of the switch along the whole 2.4 um with seven licons each, and gives the dummy a diffusion of its own with both inn columns at the switch's distance from the gate. The figures below are from ``signoff sim signoff/core.toml reset_switch --corner C --samples 0`` at tt, ss_cold, ss_hot and ff_cold, on the extracted block with wire resistance. Couplings are Magic's, summed over the pieces of each net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Drawing (dummy w/l, rst poly past the switch diffusion)
+     - rst, rst_b to inn
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - 1.03/0.22, 0.13 um
+     - 42.2, 58.5 aF
+     - -2.17 mV
+     - -2.14 mV
+     - -1.54 mV
+     - -1.38 mV
+   * - 1.03/0.22, 0.83 um
+     - 58.0, 55.3 aF
+     - -0.47 mV
+     - -0.83 mV
+     - -0.24 mV
+     - +0.82 mV
+   * - 1.04/0.22, 1.3 um
+     - 67.5, 53.8 aF
+     - -0.38 mV
+     - -0.62 mV
+     - -0.12 mV
+     - +0.83 mV
+   * - 1.03/0.225, 1.45 um
+     - 70.5, 53.6 aF
+     - -0.32 mV
+     - -0.42 mV
+     - +0.02 mV
+     - +0.75 mV
+   * - 1.03/0.225, 1.35 um (kept)
+     - 68.5, 53.8 aF
+     - -0.52 mV
+     - -0.58 mV
+     - -0.13 mV
+     - +0.49 mV
+
+The first redraw failed because the dummy's two contacted sides and their met1 risers gave rst_b 15 aF more coupling onto inn than rst, and each attofarad of net coupling moves the output by about 0.09 mV. The dummy's size cannot take that back on its own, because it moves ff_cold two to three times as much as ss_cold (Release charge after the deep n-well redraw), while the coupling moves every corner nearly alike. The kept drawing runs the switch's poly 1.35 um past its diffusion beside the inn column's li and met1, at the gate's distances, so that rst carries about 15 aF more than rst_b, and the dummy is 5 nm longer. The on-resistance is 0.44 to 1.76 kOhm (ss_hot). A staged release or a slower rst edge was not needed, because every case of the robustness run holds (doc/crossings.rst, Release charge under a common process shift).
+
+Two ways of moving the lengths failed in that run. A drawn 0.145 um switch has no bin in the kit's lvt model ("could not find a valid modelname"), and the kit's poly CD parameter sw_polycd moves only lint and leaves dlc, so it shifts the current but not the channel charge. The run gives both devices a renamed copy of the kit's lvt subcircuit with BSIM4 xl set to the shift, which moves both lengths. At ff_cold, +5 nm through xl gave +0.707 mV against +0.681 mV with the drawn lengths 0.155 and 0.23 um.

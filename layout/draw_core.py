@@ -581,7 +581,7 @@ def draw_feedback():
     SWITCH_W = 2.4
     SWITCH_L = 0.15
     DUMMY_W = 1.03
-    DUMMY_L = 0.22
+    DUMMY_L = 0.225
     INV_NW = 0.42
     INV_NL = 0.15
     INV_PW = 0.84
@@ -590,65 +590,70 @@ def draw_feedback():
     sheet = Sheet("feedback")
     w_tap = TAP_WIDTH
 
-    # switch and dummy on one diffusion, out | rst | inn | rst_b | inn, with x = 0 on the
-    # shared inn column and the inner edges of both gates 0.165 um from it
-    inner = 0.165
-    end = 0.265
-    rst_x = -inner - SWITCH_L / 2
-    rst_b_x = inner + DUMMY_L / 2
-    out_left = -inner - SWITCH_L - end
-    far_right = inner + DUMMY_L + end
-    out_x = out_left + 0.125
-    far_x = far_right - 0.125
+    # the switch on one diffusion (out | rst | inn) and the dummy on its own (inn | rst_b | inn),
+    # x = 0 on the switch's inn column. Every licon row sits 0.08 um from its gate, so rst and
+    # rst_b face inn at the same distance on poly, li and met1.
+    gap = 0.08
+    edge = 0.125
+    rst_x = -0.085 - gap - SWITCH_L / 2
+    out_x = rst_x - SWITCH_L / 2 - gap - 0.085
+    out_left = out_x - edge
+    dummy_left = edge + 0.27
+    near_x = dummy_left + edge
+    rst_b_x = near_x + 0.085 + gap + DUMMY_L / 2
+    far_x = rst_b_x + DUMMY_L / 2 + gap + 0.085
+    far_right = far_x + edge
+    # rst_b's head, its line and the inverter's drains sit on the grid point nearest the gate's centre
+    rst_b_line = snap(rst_b_x)
 
-    # the inn columns are kept to the least diffusion the rules allow, since their junction
-    # leakage at 105 C ramps the output. Above the dummy the shared column is only 0.25 um wide,
-    # too narrow for contacts, so the switch drain there is fed along the diffusion.
-    sheet.rect("diff", out_left, 0, -inner + 0.25, SWITCH_W)
-    sheet.rect("diff", -inner, 0, far_right, DUMMY_W)
+    # every source and drain contacted along its whole width
+    sheet.rect("diff", out_left, 0, edge, SWITCH_W)
+    sheet.rect("diff", dummy_left, 0, far_right, DUMMY_W)
     sheet.lvtn.insert(sheet.box(out_left - 0.18, -0.18, far_right + 0.18, SWITCH_W + 0.18).to_itype(sheet.layout.dbu))
     sheet.contact_column(out_x, 0, SWITCH_W, metal=False)
-    sheet.contact_column(0, 0, DUMMY_W)
-    sheet.contact_column(far_x, DUMMY_W - 0.29, DUMMY_W)
+    for x, top in ((0, SWITCH_W), (near_x, DUMMY_W), (far_x, DUMMY_W)):
+        sheet.contact_column(x, 0, top)
 
-    # gates, their contacts mirrored about the inn column
-    head_x, head_y = 0.325, -0.4
-    sheet.rect("poly", rst_x - SWITCH_L / 2, head_y, rst_x + SWITCH_L / 2, SWITCH_W + 0.25)
+    # gates, each with its head straight below it
+    head_y = -0.45
+    # The switch's poly runs on past its diffusion beside the inn column's li and met1, at the
+    # distances of the gate, so that rst carries more coupling onto inn than rst_b. The length
+    # of that run centres the release charge over the corners (feedback_injection in core.toml).
+    reach = 1.35
+    sheet.rect("poly", rst_x - SWITCH_L / 2, head_y, rst_x + SWITCH_L / 2, SWITCH_W + reach)
+    sheet.rect("li", -0.085, SWITCH_W / 2, 0.085, SWITCH_W + reach)
     sheet.rect("poly", rst_b_x - DUMMY_L / 2, head_y, rst_b_x + DUMMY_L / 2, DUMMY_W + 0.13)
-    for x in (-head_x, head_x):
+    for x in (rst_x, rst_b_line):
         sheet.poly_contact(x, head_y)
         sheet.via1(x, head_y)
 
-    # inn strap well above the dummy's poly end, out of the p-tap ring on met2.
-    # The far inn column and the strap couple to rst_b alone. The li up the switch drain to the
-    # end of its gate and a met1 flap over the gate's upper part, clear of the out via, make up
-    # for them on rst, and the strap height trims the rest. The switch's poly runs on 0.25 um
-    # past its diffusion under the flap, so that rst carries a few attofarads more than rst_b,
-    # which centres the release charge over the four corners (feedback_injection in core.toml).
-    strap_y = DUMMY_W + 1.5
-    riser_x = 0.8
-    sheet.rect("li", -0.085, DUMMY_W / 2, 0.085, SWITCH_W + 0.25)
-    for x in (0, far_x):
-        sheet.rect("m1", x - 0.115, DUMMY_W - 0.2, x + 0.115, strap_y + 0.16)
-    sheet.rect("m1", rst_x - SWITCH_L / 2, 1.5, 0, SWITCH_W + 0.29)
-    sheet.rect("m1", -0.115, strap_y - 0.16, riser_x, strap_y + 0.16)
-    sheet.via1(riser_x, strap_y)
+    # inn strap over the three columns, well above the switch's poly end, two cuts to met2
+    strap_y = SWITCH_W + reach + 0.56
+    riser_x = snap(near_x + 0.03)
+    for x in (0, near_x, far_x):
+        sheet.rect("m1", x - 0.115, DUMMY_W / 2, x + 0.115, strap_y + 0.16)
+    sheet.rect("m1", -0.115, strap_y - 0.16, far_x + 0.115, strap_y + 0.16)
+    for x in (riser_x - 0.2, riser_x + 0.2):
+        sheet.via1(x, strap_y)
+    sheet.rect("m2", riser_x - 0.36, strap_y - 0.16, riser_x + 0.36, strap_y + 0.16)
 
     # The switch and its dummy sit in a p-well of their own, tied to vref by a p-tap ring.
     # The summing node's n+ junctions then see no bias, and their leakage at 105 C no longer
     # ramps the output.
     ring_left = out_left - 0.45 - w_tap
-    ring_right = 1.2 + w_tap
+    ring_right = far_right + 0.45 + w_tap
     p_bottom = head_y - 0.75 - w_tap
-    p_top = SWITCH_W + 0.45 + w_tap
+    p_top = strap_y + 0.46 + w_tap
     sheet.tap_ring("p", ring_left, p_bottom, ring_right, p_top)
 
     # deep n-well under the p-well, closed by an n-well ring on vdd: the ring reaches 0.4 um
     # beyond the deep n-well and 1.03 um inside it, and keeps 0.4 um from the p-taps
     hole = (ring_left - 0.4, p_bottom - 0.4, ring_right + 0.4, p_top + 0.4)
     deep = (hole[0] - 1.03, hole[1] - 1.03, hole[2] + 1.03, hole[3] + 1.03)
-    # the inverter's pfet sits in the ring's lower side, with the n-tap below it
-    pfet = sheet.mos(-INV_PL / 2 - 0.43, hole[1] - 0.45 - INV_PW, INV_PW, INV_PL, sd=0.43)
+    # the inverter's pfet sits in the ring's lower side, with the n-tap below it, and both
+    # inverter devices have their drains under rst_b's head
+    shift = rst_b_line - 0.325
+    pfet = sheet.mos(shift - INV_PL / 2 - 0.43, hole[1] - 0.45 - INV_PW, INV_PW, INV_PL, sd=0.43)
     sheet.area("p", pfet.x0 - 0.125, pfet.y0 - 0.125, pfet.x1 + 0.125, pfet.y1 + 0.125)
     _, p_gate_y = sheet.gate_contact(pfet, 0, above=False, offset=0.4)
     n_tap_bottom = p_gate_y - 0.165 - 0.3 - w_tap
@@ -664,7 +669,7 @@ def draw_feedback():
     sheet.tap_frame("n", *n_ring)
 
     # the inverter's nfet below the n-well, on the substrate
-    nfet = sheet.mos(-0.575, well[1] - 0.4 - INV_NW, INV_NW, INV_NL, sd=0.5)
+    nfet = sheet.mos(shift - 0.575, well[1] - 0.4 - INV_NW, INV_NW, INV_NL, sd=0.5)
     sheet.area("n", nfet.x0 - 0.125, nfet.y0 - 0.125, nfet.x1 + 0.125, nfet.y1 + 0.125)
     _, n_gate_y = sheet.gate_contact(nfet, 0, above=False, offset=0.4)
 
@@ -677,33 +682,44 @@ def draw_feedback():
         source, drain = device.sd
         middle = (device.y0 + device.y1) / 2
         sheet.rect("li", rail + w_tap / 2, middle - 0.085, source, middle + 0.085)
-        sheet.rect("m1", -head_x, gate_y - 0.145, 0, gate_y + 0.145)
-        sheet.via1(-head_x, gate_y)
+        sheet.rect("m1", rst_x, gate_y - 0.145, device.gates[0], gate_y + 0.145)
+        sheet.via1(rst_x, gate_y)
         sheet.via1(drain, middle)
-    # rst up the left line from the nfet's gate, rst_b up the right one from the nfet's drain
-    sheet.rect("m2", -head_x - 0.16, n_gate_y, -head_x + 0.16, head_y)
-    sheet.rect("m2", head_x - 0.16, (nfet.y0 + nfet.y1) / 2, head_x + 0.16, head_y)
-    sheet.label("m2", -head_x, (n_gate_y + p_gate_y) / 2, "rst")
 
-    # out from the middle of its column to the capacitor's bottom plate on met3.
-    # The column has no met1, which would add 0.1 fF from inn to out.
+    # rst up the left line from the nfet's gate, rst_b up the right one from the nfet's drain,
+    # with a vss line from the substrate ring between them
+    sheet.rect("m2", rst_x - 0.16, n_gate_y, rst_x + 0.16, head_y)
+    sheet.rect("m2", rst_b_line - 0.16, (nfet.y0 + nfet.y1) / 2, rst_b_line + 0.16, head_y)
+    sheet.label("m2", rst_x, (n_gate_y + p_gate_y) / 2, "rst")
+    shield_x = snap((rst_x + rst_b_line) / 2)
+    sheet.rect("m2", shield_x - 0.1, outer[1] + w_tap / 2, shield_x + 0.1, head_y)
+    sheet.via1(shield_x, outer[1] + w_tap / 2)
+
+    # out from the middle of its column to the capacitor's bottom plate on met3, two cuts a layer.
+    # The column has no met1 along it, which would add 0.1 fF from inn to out.
     stack_y = outer[3] + 0.45
     cap_bottom = stack_y + 0.25 + 1.4
     cap_left = snap((ring_left + ring_right - CF_W) / 2)
     plate = (cap_left - 0.14, cap_bottom - 0.14, cap_left + CF_W + 0.14, cap_bottom + CF_L + 0.14)
     out_y = SWITCH_W / 2
-    sheet.mcon(out_x, out_y)
-    sheet.via1(out_x, out_y)
-    sheet.via2(out_x, out_y)
-    sheet.rect("m3", out_x - 0.25, out_y, out_x + 0.1, plate[1] + 0.2)
+    for y in (out_y - 0.2, out_y + 0.2):
+        sheet.mcon(out_x, y)
+        sheet.via1(out_x, y)
+        sheet.via2(out_x, y)
+    sheet.rect("m1", out_x - 0.16, out_y - 0.36, out_x + 0.16, out_y + 0.36)
+    sheet.rect("m2", out_x - 0.185, out_y - 0.385, out_x + 0.185, out_y + 0.385)
+    sheet.rect("m3", out_x - 0.25, out_y - 0.45, out_x + 0.1, plate[1] + 0.2)
     sheet.rect("m3", *plate)
     sheet.label("m3", out_x, (p_top + plate[1]) / 2, "out")
 
-    # inn riser between vss shields, tied to the substrate ring, then met4 to two vias on the top plate
+    # inn riser between vss shields, tied to the substrate ring, then two cuts to met3 and met4,
+    # and met4 to two vias on the top plate
     sheet.rect("m2", riser_x - 0.16, strap_y, riser_x + 0.16, stack_y)
-    sheet.via2(riser_x, stack_y)
-    sheet.via3(riser_x, stack_y)
-    for x in (0.2, ring_right - w_tap / 2):
+    for x in (riser_x - 0.2, riser_x + 0.2):
+        sheet.via2(x, stack_y)
+        sheet.via3(x, stack_y)
+    sheet.rect("m2", riser_x - 0.385, stack_y - 0.185, riser_x + 0.385, stack_y + 0.185)
+    for x in (riser_x - 0.6, riser_x + 0.6):
         sheet.rect("m2", x - 0.07, strap_y + 0.3, x + 0.07, stack_y + 0.25)
         sheet.via1(x, outer[3] - w_tap / 2)
     # a full met4 plate over capm adds inn to out coupling in parallel with Cf,
@@ -711,7 +727,7 @@ def draw_feedback():
     sheet.rect("capm", cap_left, cap_bottom, cap_left + CF_W, cap_bottom + CF_L)
     for x in (riser_x - 0.2, riser_x + 0.2):
         sheet.square("via3", x, cap_bottom + 0.34, 0.2)
-    sheet.rect("m4", riser_x - 0.365, stack_y - 0.25, riser_x + 0.365, cap_bottom + 0.505)
+    sheet.rect("m4", riser_x - 0.45, stack_y - 0.25, riser_x + 0.45, cap_bottom + 0.505)
     sheet.label("m4", riser_x, stack_y, "inn")
 
     sheet.label("m1", ring_left + w_tap / 2, (p_bottom + p_top) / 2, "vref")

@@ -35,7 +35,7 @@ The second sample_hold on the amplifier output (the keeper) connects its 3.35 pF
 | crossings/ | the three crossing corners, outside CI (doc/crossings.rst) |
 | doc/ | the datasheet with its curves, the model's records, design review, design failures, crossings, the drawn leaves and the plot scripts |
 
-The feedback block holds Cf (a 2.965 um square cap_mim_m3_1 with 0.54 fF of drawn wiring beside it), one lvt nfet reset gate of 2.4/0.15 and a 1.03/0.22 dummy on rst_b, both in a p-well of their own tied to vref over deep n-well, and the inverter that makes rst_b. The OTA has input cascodes and a gain-boosted nfet output cascode; the trim DAC is 31 separate 0.5/13 units of 0.25 uA on a gate bias of their own, a step of 0.5 uA between fold_a and fold_b. That gate bias comes from 32 diode units at 8 uA through 2.4 MOhm of high_po poly onto about 12 pF of lvt gates and MIM (a pole of 4.6 to 6.9 kHz), with an lvt bypass across the resistor while bias_fast is high. The OTA's tail (186/4) mirrors vbn directly, and the comparator's input pair is 32/6 in four fingers with its tail parked at vdd while its clock is low. The bus buffer carries a second 80/1 gate on ref_hold, with drain, source and body on the bus, so comparator kickback sees equal inputs.
+The feedback block holds Cf (a 2.965 um square cap_mim_m3_1 with about 0.67 fF of drawn wiring beside it), one lvt nfet reset gate of 2.4/0.15 and a 1.03/0.225 dummy on rst_b, both in a p-well of their own tied to vref over deep n-well, and the inverter that makes rst_b. The OTA has input cascodes and a gain-boosted nfet output cascode; the trim DAC is 31 separate 0.5/13 units of 0.25 uA on a gate bias of their own, a step of 0.5 uA between fold_a and fold_b. That gate bias comes from 32 diode units at 8 uA through 2.4 MOhm of high_po poly onto about 12 pF of lvt gates and MIM (a pole of 4.6 to 6.9 kHz), with an lvt bypass across the resistor while bias_fast is high. The OTA's tail (186/4) mirrors vbn directly, and the comparator's input pair is 32/6 in four fingers with its tail parked at vdd while its clock is low. The bus buffer carries a second 80/1 gate on ref_hold, with drain, source and body on the bus, so comparator kickback sees equal inputs.
 
 ![ota](doc/ota.png) ![trim_dac](doc/trim_dac.png) ![feedback](doc/feedback.png)
 
@@ -73,7 +73,7 @@ The full reference is doc/datasheet.rst, with every row, its source and its curv
 
 The column offset at the bus is taken per sample from bus_dark_mv, the calibrated dark level at the bus minus vref. Its mean is the follower's level shift, -530 mV at ss_cold to -437 mV at ss_hot, which is common to every column. The column offset at the bus is the spread about that mean: 1.02 to 1.29 mV sigma, 3.1 to 3.9 mV at 3 sigma, over 20 samples at each corner. The held level drifts by 0.0005 to 0.16 mV/us while the amplifier tracks (transfer bench, drift_mv_per_us, the most at ss_hot), with gmin at 1e-15.
 
-The drawn core in `signoff run signoff/core.toml` (extracted leaves): zero DRC errors and an LVS match on each leaf; OTA open-loop gain at 1.25 V out 81.0 dB at worst (ss_hot) against 74 dB; DAC steps 0.474 to 0.514 uA over all 32 codes, monotonic; the DAC's bias filter pole at 4.6 to 6.9 kHz against 10 kHz, its gate bias within 1 mV 1.09 to 1.91 us after pwr_ok with the bypass closed (the logic opens it at 2.4 us) and a step of -0.59 to -0.31 mV when the bypass opens (trim_dac_bypass bench); feedback release charge -1.07 to +0.99 mV at the output and on-resistance 0.34 to 1.66 kOhm over the corners (reset_switch bench on the channel). The crossings of the specification's ranges were run once and are recorded in doc/crossings.rst; every figure there is inside its limit.
+The drawn core in `signoff run signoff/core.toml` (extracted leaves): zero DRC errors and an LVS match on each leaf; OTA open-loop gain at 1.25 V out 81.0 dB at worst (ss_hot) against 74 dB; DAC steps 0.474 to 0.514 uA over all 32 codes, monotonic; the DAC's bias filter pole at 4.6 to 6.9 kHz against 10 kHz, its gate bias within 1 mV 1.09 to 1.91 us after pwr_ok with the bypass closed (the logic opens it at 2.4 us) and a step of -0.59 to -0.31 mV when the bypass opens (trim_dac_bypass bench); feedback release charge -0.58 to +0.49 mV at the output and on-resistance 0.44 to 1.76 kOhm over the corners (reset_switch bench on the channel, feedback extracted with wire resistance). The crossings of the specification's ranges were run once and are recorded in doc/crossings.rst; every figure there is inside its limit.
 
 The unlocked figures of the same run and of `make review` are in doc/design_review.rst. The main waveform below is the channel bench at tt from the last whole run (schematic channel with the extracted core): power-up, bias_fast falling 2.4 us after pwr_ok, five trials in reset, the release after cal_done at 7.05 us, then a dark row and a full-scale row.
 
