@@ -177,3 +177,53 @@ Drawn as ABBA with two fingers a side in the quad's lower strip, the mirror sink
 A second via1 beside the stub end did not fit at the boost pair's gates, whose source and drain stubs stood 0.75 um away, nor at out above the pfet cascodes, between vg_cpb gate stubs 0.625 um away. The boost pair's sources and drains are now 0.6 um long, and out is the lowest track of its channel, where its second via1 sits on the stub just below the track.
 
 With the vdd shield trunks beside the folding trunks and the channels in their old order, fold_a extracted to 80.76 fF of wiring and fold_b to 74.79 fF (``signoff extract signoff/core.toml ota``, extracted layout). In each channel above the input cascodes the fold_b track lay nearer the devices, so every fold_a stub there was two track pitches longer, and fold_a ran beside the vbp track between the source rows. fold_a now takes the nearer track above the pfet cascodes and between the source rows, and the two read 77.89 and 77.71 fF in the same extraction.
+
+Release charge with the reset switch contacted along its width
+--------------------------------------------------------------
+
+With wire resistance extracted (``parasitics = "rc"``), the feedback block drawn with three contacts on the switch's inn side gave 171 Ohm from the inn pin to the switch's drain against 64 Ohm on the out side, and a release charge of -1.25 to -0.43 mV with -1.57 mV at ff_cold. The redraw contacts both sides of the switch along the whole 2.4 um with seven licons each, and gives the dummy a diffusion of its own with both inn columns at the switch's distance from the gate. The figures below are from ``signoff sim signoff/core.toml reset_switch --corner C --samples 0`` at tt, ss_cold, ss_hot and ff_cold, on the extracted block with wire resistance. Couplings are Magic's, summed over the pieces of each net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Drawing (dummy w/l, rst poly past the switch diffusion)
+     - rst, rst_b to inn
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - 1.03/0.22, 0.13 um
+     - 42.2, 58.5 aF
+     - -2.17 mV
+     - -2.14 mV
+     - -1.54 mV
+     - -1.38 mV
+   * - 1.03/0.22, 0.83 um
+     - 58.0, 55.3 aF
+     - -0.47 mV
+     - -0.83 mV
+     - -0.24 mV
+     - +0.82 mV
+   * - 1.04/0.22, 1.3 um
+     - 67.5, 53.8 aF
+     - -0.38 mV
+     - -0.62 mV
+     - -0.12 mV
+     - +0.83 mV
+   * - 1.03/0.225, 1.45 um
+     - 70.5, 53.6 aF
+     - -0.32 mV
+     - -0.42 mV
+     - +0.02 mV
+     - +0.75 mV
+   * - 1.03/0.225, 1.35 um (kept)
+     - 68.5, 53.8 aF
+     - -0.52 mV
+     - -0.58 mV
+     - -0.13 mV
+     - +0.49 mV
+
+The first redraw failed because the dummy's two contacted sides and their met1 risers gave rst_b 15 aF more coupling onto inn than rst, and each attofarad of net coupling moves the output by about 0.09 mV. The dummy's size cannot take that back on its own, because it moves ff_cold two to three times as much as ss_cold (Release charge after the deep n-well redraw), while the coupling moves every corner nearly alike. The kept drawing runs the switch's poly 1.35 um past its diffusion beside the inn column's li and met1, at the gate's distances, so that rst carries about 15 aF more than rst_b, and the dummy is 5 nm longer. The on-resistance is 0.44 to 1.76 kOhm (ss_hot). A staged release or a slower rst edge was not needed, because every case of the robustness run holds (doc/crossings.rst, Release charge under a common process shift).
+
+Two ways of moving the lengths failed in that run. A drawn 0.145 um switch has no bin in the kit's lvt model ("could not find a valid modelname"), and the kit's poly CD parameter sw_polycd moves only lint and leaves dlc, so it shifts the current but not the channel charge. The run gives both devices a renamed copy of the kit's lvt subcircuit with BSIM4 xl set to the shift, which moves both lengths. At ff_cold, +5 nm through xl gave +0.707 mV against +0.681 mV with the drawn lengths 0.155 and 0.23 um.
