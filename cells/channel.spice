@@ -14,16 +14,16 @@ xcore vdd vss vref vbn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk 
 
 * the leaves apart, with the OTA's inverting gate and output as pins, for the loop-gain and model benches.
 * Each capacitor is the strap of the drawn core on that net: its capacitance in the core's extraction
-* less the sum of it in the leaves' own extractions.
+* less the sum of it in the leaves' own (signoff extract, capacitance only).
 .subckt channel_open vdd vss iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec
 xota vdd vss iref vref ota_inn out fold_a fold_b vbn ota
 xtrim vdd vss vbn bias_fast_buffered trim_buffered4 trim_buffered3 trim_buffered2 trim_buffered1 trim_buffered0 fold_a fold_b trim_dac
 xfeedback vdd vss rst_buffered bitline out vref feedback
-cstrap_inn bitline vss 0.94f
-cstrap_out out vss 6.34f
-cstrap_fold_a fold_a vss 3.94f
-cstrap_fold_b fold_b vss 3.86f
-cstrap_vbn vbn vss 21.1f
+cstrap_inn bitline vss 1.30f
+cstrap_out out vss 6.54f
+cstrap_fold_a fold_a vss 3.49f
+cstrap_fold_b fold_b vss 3.52f
+cstrap_vbn vbn vss 12.4f
 xcore vdd vss vref vbn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec rst_buffered bias_fast_buffered trim_buffered4 trim_buffered3 trim_buffered2 trim_buffered1 trim_buffered0 channel_core
 .ends
 

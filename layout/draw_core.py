@@ -1153,32 +1153,33 @@ def draw_core(leaves):
     # the OTA where it was drawn, Cf at its left beside the inn trunk, the DAC above it
     # mirrored, so that its folding outputs face the OTA's folding trunks
     ota = place("ota", db.DTrans(0, 0))
-    feedback_x, feedback_y = -38.9, 68.0
+    feedback_x, feedback_y = -39.2, 66.1
     feedback = place("feedback", db.DTrans(feedback_x, feedback_y))
     dac_x, dac_y = -35.78, 267.6
     dac = place("trim_dac", db.DTrans(db.DTrans.M0, db.DVector(dac_x, dac_y)))
 
     # inn: Cf's riser on met4 straight across to the OTA's inn trunk
-    sheet.rect("m4", feedback_x + 0.435, 74.1, -27.15, 74.8)
-    sheet.rect("m4", -27.65, 73.95, -27.15, 74.95)
-    for y in (74.2, 74.7):
+    sheet.rect("m4", feedback_x + 0.1, 74.12, -27.15, 74.82)
+    sheet.rect("m4", -27.65, 73.97, -27.15, 74.97)
+    for y in (74.22, 74.72):
         sheet.via3(-27.4, y)
-    sheet.label("m4", -31.0, 74.45, "inn")
+    sheet.label("m4", -31.0, 74.47, "inn")
 
     # out: up from Cf's bottom plate, round the OTA's left side on met4 and in along the gap
     # between the OTA's p-well and n-well rings, which holds only supply taps
-    sheet.rect("m3", feedback_x - 0.4, feedback_y + 11.0, feedback_x + 0.6, feedback_y + 12.4)
-    for x in (feedback_x - 0.1, feedback_x + 0.35):
-        sheet.via3(x, feedback_y + 12.0)
-    sheet.rect("m4", feedback_x - 0.35, feedback_y + 11.75, feedback_x + 0.6, 109.78)
-    sheet.rect("m4", feedback_x - 0.35, 109.38, 0.25, 109.78)
+    plate_top = feedback_y + 13.025
+    sheet.rect("m3", feedback_x - 0.2, plate_top - 0.1, feedback_x + 0.8, plate_top + 1.3)
+    for x in (feedback_x + 0.05, feedback_x + 0.55):
+        sheet.via3(x, plate_top + 0.9)
+    sheet.rect("m4", feedback_x - 0.2, plate_top + 0.65, feedback_x + 0.8, 109.78)
+    sheet.rect("m4", feedback_x - 0.2, 109.38, 0.25, 109.78)
     sheet.rect("m4", -0.25, 108.8, 0.25, 110.1)
     for y in (109.1, 109.7):
         sheet.via3(0, y)
     sheet.label("m4", -20.0, 109.58, "out")
 
     # vref: the switch well's tap ring to the OTA's inp trunk on met3
-    vref_x, vref_y = feedback_x + 1.0, feedback_y - 1.355
+    vref_x, vref_y = feedback_x + 1.5, feedback_y - 1.405
     sheet.via1(vref_x, vref_y)
     sheet.via2(vref_x, vref_y)
     sheet.rect("m3", vref_x - 0.25, vref_y - 0.25, -27.95, vref_y + 0.25)
@@ -1187,10 +1188,10 @@ def draw_core(leaves):
 
     # supplies: the substrate rings bridged on met1, the switch well's n-well ring up to a vdd track
     # of the OTA's pfet ring
-    sheet.rect("m1", -35.0, 62.0, -33.0, 62.6)
-    sheet.via1(feedback_x - 2.765, feedback_y)
-    sheet.rect("m2", feedback_x - 2.925, feedback_y, feedback_x - 2.605, 111.55)
-    sheet.rect("m2", feedback_x - 2.925, 111.23, -33.0, 111.55)
+    sheet.rect("m1", -34.8, 62.0, -33.1, 62.6)
+    sheet.via1(feedback_x - 2.79, feedback_y + 1.07)
+    sheet.rect("m2", feedback_x - 2.95, feedback_y + 1.07, feedback_x - 2.63, 111.55)
+    sheet.rect("m2", feedback_x - 2.95, 111.23, -33.0, 111.55)
 
     # the DAC's supplies: vdd down a met3 line from its port to the OTA's pfet ring, its substrate ring
     # down the OTA's right side to the end of a vss track of the OTA
