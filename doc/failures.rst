@@ -231,4 +231,4 @@ Two ways of moving the lengths failed in that run. A drawn 0.145 um switch has n
 Wire resistance on the whole core
 ---------------------------------
 
-The assembled core was first extracted with wire resistance, so that the release charge's contact resistance would be in every channel bench. Magic's extraction gave 32,000 resistors, and the transfer bench at tt took 8 min 53 s against 53 s with capacitance only (``signoff sim signoff/jalcar.toml transfer --corner tt --samples 0``), which the CI time cannot carry over 20 mismatch samples at four corners. The core cell is now extracted with capacitance only. The feedback leaf keeps its own extraction with wire resistance in both configurations, where the benches that open the loop use it: the reset_switch bench, whose release charge is the row, and the loop-gain and model benches. At tt the rc run read a row time of 1.456 us and droop of -0.017 mV against 1.449 us and -0.014 mV with capacitance only.
+The assembled core was first extracted with wire resistance, so that the release charge's contact resistance would be in every channel bench. Magic's extraction gave 32,000 resistors, and the transfer bench at tt took 8 min 53 s against 53 s with capacitance only (``signoff sim signoff/jalcar.toml transfer --corner tt --samples 0``), which the CI time cannot carry over 20 mismatch samples at four corners. The core cell is now extracted with capacitance only. The feedback leaf keeps its own extraction with wire resistance in both configurations, where the benches that open the loop use it: the reset_switch bench, whose release charge is the row, and the loop-gain and model benches. At tt, with the leaves as then drawn, the rc run read a row time of 1.456 us and droop of -0.017 mV against 1.449 us and -0.014 mV with capacitance only.
