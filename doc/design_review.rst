@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the requirements, the block plan and the locked limits, and the findings below were fixed in the plan. A second set of cases came later from a reading of the plan and the specification, a third from the review of the whole channel at typical, and a fourth from the review of the drawn core, the model and the datasheet. Every case is listed with the run that covers it now. Figures are from runs of the channel (``signoff sim signoff/jalcar.toml BENCH --corner CORNER``, ``make review`` or the whole ``signoff run``) with the drawn ota, trim_dac and feedback leaves extracted and the rest schematic, unless a row says otherwise; block benches outside the project are named as such.
+The plan was reviewed before design work against the requirements, the block plan and the locked limits, and the findings below were fixed in the plan. A second set of cases came later from a reading of the plan and the specification, a third from the review of the whole channel at typical, a fourth from the review of the drawn core, the model and the datasheet, and a fifth from the review of the drawn core's release charge and assembly. Every case is listed with the run that covers it now. Figures are from runs of the channel (``signoff sim signoff/jalcar.toml BENCH --corner CORNER``, ``make review`` or the whole ``signoff run``) with the drawn core extracted and the rest schematic, unless a row says otherwise; block benches outside the project are named as such.
 
 First review
 ------------
@@ -139,8 +139,8 @@ Third review
    * - 18
      - With decisions in reset, any unbalanced coupling from rst or rst_b to inn stays in the output, and the drawn block puts rst beside inn.
      - misses the offset row after extraction
-     - rst and rst_b reach inn through matched gate heads at equal distance from the inn column, and the inn riser runs between vss shields. A deliberate 2.7 aF more on rst than on rst_b, set by a met1 flap over the gate's end, centres the release charge over the corners.
-     - signoff/core.toml, feedback_injection row on the extracted block at every corner (-1.07 to +0.99 mV) and feedback_on_resistance; offset rows with the extracted core.
+     - rst and rst_b face inn at equal distance on poly, li and met1, with a vss met2 line between their met2 lines, and the inn riser runs between vss shields. The switch's poly runs 1.35 um past its diffusion beside the inn column, which puts about 15 aF more from rst onto inn than from rst_b and centres the release charge over the corners with wire resistance extracted (fifth review, 27 and 28).
+     - signoff/core.toml, feedback_injection row on the block extracted with wire resistance at every corner (-0.59 to +0.26 mV) and feedback_on_resistance; offset rows with the extracted core.
    * - 19
      - A follower of 20 um2 spreads by about 1.2 mV sigma outside the loop.
      - column offset at the bus over 10 mV
@@ -215,3 +215,50 @@ The drawn core, the model and the datasheet were read with runs of their own, an
 The larger comparator pair also moved the calibrated level by about +1.2 mV at tt: at the decision, 1.5 ns after the clock edge, hold and ref_hold drop by 80 to 107 mV together and differ by about 1.15% of that, which is outside the comparator (the two nodes' fast-edge capacitance). It is inside the offset row's mean and is not trimmed out. One ss_cold mismatch sample of the last whole run read a dark step of +21.6 mV against -6 to -8 mV in the others; dark_step_mv is printed and holds no row, and its cause was not found.
 
 The trim step grew smaller with the OTA's larger input gm: 0.68 mV at ff_cold (model bench), which leaves a range of about +/-10.5 mV there against the +/-14.5 mV budget. The untrimmed offset reaches -6.4 to 6.4 mV (mean and 3 sigma) over the corners, and no sample of the last whole run ended at code 0 or 31.
+
+Fifth review
+------------
+
+The release charge was extracted with wire resistance and the three leaves were joined in one drawn cell. Figures are from ``signoff run signoff/core.toml``, ``make release-robustness`` and the last whole ``signoff run signoff/jalcar.toml`` (the channel with the core cell's extraction) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - With wire resistance extracted the release charge read -1.25, -1.03, -0.43 and -1.57 mV at tt, ss_cold, ss_hot and ff_cold against +/-1.2 mV. The switch's inn side had three contacts, and 1.46 um of its 2.4 um drain had none.
+     - misses the feedback block's row
+     - Seven contacts along the whole width of the switch's source and drain, 0.08 um from the gate, and the dummy on a diffusion of its own contacted on both sides. The feedback leaf is extracted with wire resistance in both configurations, and the charge is centred on that extraction by the switch's poly running on beside the inn column (doc/failures.rst, Release charge with the reset switch contacted along its width).
+     - feedback_injection row in signoff/core.toml: -0.59 to +0.26 mV over the corners, on-resistance 0.44 to 1.76 kOhm.
+   * - 28
+     - The release charge was centred by about an attofarad of coupling. rst and rst_b sat at equal distance from inn on metal but not on poly, and ran side by side unshielded for 6 um.
+     - margin at risk
+     - rst and rst_b face inn at equal distance on poly, li and met1, each gate head straight below its gate, with a vss met2 line between their met2 lines.
+     - ``make release-robustness``, recorded in doc/crossings.rst.
+   * - 40
+     - Each coupling onto inn moved on its own by +/-10%, and the dummy's length on its own by +/-5 nm, moved the charge by more than any design could hold.
+     - check impossible
+     - The robustness run moves what a process shift moves together: the switch and its dummy by +/-5 nm (BSIM4 xl on a renamed copy of the kit's lvt model), and the rst and rst_b couplings by +/-10%. Device-to-device differences are left to the offset rows' mismatch samples.
+     - ``make release-robustness``: every case inside +/-1.2 mV at every corner (doc/crossings.rst).
+   * - 29
+     - The three leaves were separate GDS files joined in the channel by ideal wires, so the straps between them and the deep n-well's clearance to other n-wells were neither drawn nor checked.
+     - extracted figures miss the straps
+     - layout/draw_core.py places the leaves in one cell, core (cells/core.spice). Cf sits left of the OTA with its met4 top-plate riser running straight to the inn trunk, out runs on met4 round the OTA's side and along the gap between its p-well and n-well rings, and the DAC sits above the OTA, mirrored so that its met3 fold_a, fold_b and vbn outputs come straight down onto the OTA's trunks. The channel benches simulate the core's flat extraction. The loop-gain, model and reset_switch benches keep the leaves' own extractions with the straps' extracted capacitance added (channel_open in cells/channel.spice). The core is extracted with capacitance only, because wire resistance across it made the transient ten times slower (doc/failures.rst, Wire resistance on the whole core).
+     - DRC and LVS of the core cell in signoff/core.toml, the kit's deep n-well rules included, and every row of signoff/jalcar.toml.
+   * - 30
+     - inn, out and the OTA's output trunk changed layer through single vias.
+     - yield
+     - Two vias or more wherever inn, out, fold_a, fold_b or the out trunk change layer, in the leaves and in the core's straps, and on inp as on inn.
+     - layout/draw_core.py; DRC and LVS in signoff/core.toml.
+   * - 31
+     - fold_a carried more wiring than fold_b, the out trunk running between them. The DAC's dummy ring stood unequally far from the array, and its inverters shared the units' tap network.
+     - margin
+     - vdd met3 shield trunks beside out and beside fold_b, and the fold tracks reordered, so that fold_a and fold_b carry 77.9 and 77.7 fF of wiring in the OTA's extraction and 84.4 fF each in the core's. The DAC's bottom unit row drains into the channel below it, so both dummy rows see mirror-image channels, and its p-tap ring keeps 0.75 um from the outer diffusion on every side. The inverters sit on a p-tap strap and an n-well ring of their own.
+     - ``signoff extract signoff/core.toml ota`` and ``core``; DRC and LVS in signoff/core.toml.
+
+The mirror sinks, the cascode mirror and the boost pair are now drawn ABBA with two fingers a side. The split fingers cost about 1.2 dB of open-loop gain at every corner (80.6 dB at ss_hot against the 74 dB row).
