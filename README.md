@@ -23,21 +23,24 @@ The second sample_hold on the amplifier output (the keeper) connects its 3.35 pF
 | File | Contents |
 |---|---|
 | cells/ota.spice, trim_dac.spice, feedback.spice, sample_hold.spice, comparator.spice, bus_buffer.spice | the six leaf cells |
-| cells/channel.spice | the channel, its kit sky130_fd_sc_hd drivers, and channel_core with the amplifier's gate and output as pins for the loop-gain and noise benches |
+| cells/core.spice | the drawn core: ota, trim_dac and feedback as one cell |
+| cells/channel.spice | the channel (the core cell beside channel_core, which holds the kit sky130_fd_sc_hd drivers, the holds, the comparator and the bus driver), and channel_open, the leaves apart with the OTA's gate and output as pins and the core's straps as capacitors, for the loop-gain, model and reset_switch benches |
 | rtl/jalcar_ctrl.sv, rtl/jalcar_ctrl_cosim.sv, rtl/jalcar_ctrl.spice | calibration sequencer and SAR, its one-vector wrapper for Verilator, and the d_cosim subcircuit with its bridges |
 | rtl/tb/ | the self-checking Icarus testbench around a behavioural model of the analog side, the reset test, and their runner (the logic bench) |
 | flow/ | the OpenROAD flow of the logic on sky130_fd_sc_hd (run_flow.sh, its configuration, SDC and timing script), the report reader and the picture of the routed block |
 | model/ | the Python model of the channel (row transfer, offset, noise, linearity, calibration timing) and its long records |
-| layout/draw_core.py, layout/plot_core.py | the klayout.db script that draws ota, trim_dac and feedback into build/gds/, and the one that draws their pictures in doc/ |
+| layout/draw_core.py, layout/plot_core.py | the klayout.db script that draws ota, trim_dac and feedback into build/gds/ and places them, strapped by hand, in the core cell, and the one that draws their pictures in doc/ |
 | benches/ | one ngspice deck for each bench, and the bench pixel and column loads |
-| measure/ | row transfer time and drift, INL and noise of each device group, from the records of the transfer, linearity and noise benches; the model bench; the datasheet's table |
+| measure/ | row transfer time and drift, INL and noise of each device group, from the records of the transfer, linearity and noise benches; the model bench; the release charge under a common process shift; the datasheet's table |
 | signoff/ | jalcar.toml (the channel) and core.toml (the drawn core), with their locked limits and the pending list |
 | crossings/ | the three crossing corners, outside CI (doc/crossings.rst) |
-| doc/ | the datasheet with its curves, the model's records, design review, design failures, crossings, the drawn leaves and the plot scripts |
+| doc/ | the datasheet with its curves, the model's records, design review, design failures, crossings, the drawn leaves and core, and the plot scripts |
 
 The feedback block holds Cf (a 2.965 um square cap_mim_m3_1 with about 0.67 fF of drawn wiring beside it), one lvt nfet reset gate of 2.4/0.15 and a 1.03/0.225 dummy on rst_b, both in a p-well of their own tied to vref over deep n-well, and the inverter that makes rst_b. The OTA has input cascodes and a gain-boosted nfet output cascode; the trim DAC is 31 separate 0.5/13 units of 0.25 uA on a gate bias of their own, a step of 0.5 uA between fold_a and fold_b. That gate bias comes from 32 diode units at 8 uA through 2.4 MOhm of high_po poly onto about 12 pF of lvt gates and MIM (a pole of 4.6 to 6.9 kHz), with an lvt bypass across the resistor while bias_fast is high. The OTA's tail (186/4) mirrors vbn directly, and the comparator's input pair is 32/6 in four fingers with its tail parked at vdd while its clock is low. The bus buffer carries a second 80/1 gate on ref_hold, with drain, source and body on the bus, so comparator kickback sees equal inputs.
 
-![ota](doc/ota.png) ![trim_dac](doc/trim_dac.png) ![feedback](doc/feedback.png)
+![ota](doc/ota.png) ![trim_dac](doc/trim_dac.png) ![feedback](doc/feedback.png) ![core](doc/core.png)
+
+The core cell places the feedback block left of the OTA, with Cf's top plate strapped on met4 straight to the OTA's inn trunk and out on met4 round the OTA's side, and the trim DAC above the OTA, mirrored so that its met3 fold_a, fold_b and vbn outputs come straight down onto the OTA's trunks.
 
 ## Results
 
