@@ -41,7 +41,7 @@ def main(record, picture):
     axes[3].step(time, code, where="post", linewidth=0.8, color="black")
     axes[3].set_ylabel("trim code")
     axes[3].set_xlabel("time, us")
-    figure.suptitle("Jalcar channel at tt (schematic channel with the extracted ota, trim_dac and feedback; signoff sim channel --corner tt)", fontsize=9)
+    figure.suptitle("Jalcar channel at tt (schematic channel with the extracted core cell; signoff sim channel --corner tt)", fontsize=9)
     figure.tight_layout()
     figure.savefig(picture, dpi=80)
 

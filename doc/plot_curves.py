@@ -17,7 +17,7 @@ from model.block_runs import read_figures
 from model.parameters import ParameterError
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-SOURCE = "schematic channel with the extracted ota, trim_dac and feedback"
+SOURCE = "schematic channel with the extracted core cell"
 
 
 def save(figure, path, title):
