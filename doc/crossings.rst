@@ -93,16 +93,16 @@ Every figure is inside its limit or budget, so no case was mended and none is li
 Release charge under a common process shift
 -------------------------------------------
 
-A process shift moves the reset switch and its dummy together, and the rst and rst_b couplings onto inn together. ``make release-robustness`` runs the reset_switch bench of signoff/core.toml once at each of the four locked corners (``signoff sim signoff/core.toml reset_switch --corner C --samples 0``), then reruns the deck that signoff wrote with the extracted feedback block changed: both devices 5 nm longer or shorter through BSIM4 xl in a renamed copy of the kit's lvt subcircuit, and Magic's rst-to-inn and rst_b-to-inn capacitances both scaled by 1.1 or 0.9. The script is measure/release_robustness.py and CI does not run it. The figures are the release charge at the output from its last run, with the drawn ota, trim_dac and feedback extracted (feedback with wire resistance) and the rest of the channel schematic; the runs are in build/release_robustness/.
+A process shift moves the reset switch and its dummy together, and the rst and rst_b couplings onto inn together. ``make release-robustness`` runs the reset_switch bench of signoff/core.toml once at each of the four locked corners (``signoff sim signoff/core.toml reset_switch --corner C --samples 0``), then reruns the deck that signoff wrote with the extracted feedback block changed: both devices 5 nm longer or shorter through BSIM4 xl in a renamed copy of the kit's lvt subcircuit, and Magic's rst-to-inn and rst_b-to-inn capacitances both scaled by 1.1 or 0.9. The script is measure/release_robustness.py and CI does not run it. The figures are the release charge at the output from its last run, with the drawn ota, trim_dac and feedback extracted apart (feedback with wire resistance), the core's straps added as their extracted capacitance, and the rest of the channel schematic; the runs are in build/release_robustness/.
 
 ===============  =========  =========  =========  =========
 case             tt         ss_cold    ss_hot     ff_cold
 ===============  =========  =========  =========  =========
-as drawn         -0.520 mV  -0.576 mV  -0.129 mV  +0.489 mV
-lengths +5 nm    -0.360 mV  -0.461 mV  -0.010 mV  +0.707 mV
-lengths -5 nm    -0.633 mV  -0.661 mV  -0.219 mV  +0.356 mV
-couplings +10%   -0.389 mV  -0.473 mV  -0.028 mV  +0.657 mV
-couplings -10%   -0.654 mV  -0.679 mV  -0.230 mV  +0.327 mV
+as drawn         -0.595 mV  -0.558 mV  -0.128 mV  +0.258 mV
+lengths +5 nm    -0.431 mV  -0.444 mV  -0.010 mV  +0.474 mV
+lengths -5 nm    -0.713 mV  -0.644 mV  -0.219 mV  +0.122 mV
+couplings +10%   -0.465 mV  -0.456 mV  -0.027 mV  +0.425 mV
+couplings -10%   -0.726 mV  -0.661 mV  -0.229 mV  +0.089 mV
 ===============  =========  =========  =========  =========
 
-Every case is inside the +/-1.2 mV budget of the feedback_injection row. The largest is +0.707 mV at ff_cold with both devices 5 nm longer. The rerun of each unchanged deck repeats signoff's figure to the printed digit.
+Every case is inside the +/-1.2 mV budget of the feedback_injection row. The largest is -0.726 mV at tt with both couplings 10% lower. The rerun of each unchanged deck repeats signoff's figure to the printed digit.

@@ -224,7 +224,7 @@ With wire resistance extracted (``parasitics = "rc"``), the feedback block drawn
      - -0.13 mV
      - +0.49 mV
 
-The first redraw failed because the dummy's two contacted sides and their met1 risers gave rst_b 15 aF more coupling onto inn than rst, and each attofarad of net coupling moves the output by about 0.09 mV. The dummy's size cannot take that back on its own, because it moves ff_cold two to three times as much as ss_cold (Release charge after the deep n-well redraw), while the coupling moves every corner nearly alike. The kept drawing runs the switch's poly 1.35 um past its diffusion beside the inn column's li and met1, at the gate's distances, so that rst carries about 15 aF more than rst_b, and the dummy is 5 nm longer. The on-resistance is 0.44 to 1.76 kOhm (ss_hot). A staged release or a slower rst edge was not needed, because every case of the robustness run holds (doc/crossings.rst, Release charge under a common process shift).
+The first redraw failed because the dummy's two contacted sides and their met1 risers gave rst_b 15 aF more coupling onto inn than rst, and each attofarad of net coupling moves the output by about 0.09 mV. The dummy's size cannot take that back on its own, because it moves ff_cold two to three times as much as ss_cold (Release charge after the deep n-well redraw), while the coupling moves every corner nearly alike. The kept drawing runs the switch's poly 1.35 um past its diffusion beside the inn column's li and met1, at the gate's distances, so that rst carries about 15 aF more than rst_b, and the dummy is 5 nm longer. The on-resistance is 0.44 to 1.76 kOhm (ss_hot). The table's figures are from the reset_switch bench on the leaves alone; with the core's straps added to that bench as capacitors, the kept drawing reads -0.595 to +0.258 mV (``signoff run signoff/core.toml``). A staged release or a slower rst edge was not needed, because every case of the robustness run holds (doc/crossings.rst, Release charge under a common process shift).
 
 Two ways of moving the lengths failed in that run. A drawn 0.145 um switch has no bin in the kit's lvt model ("could not find a valid modelname"), and the kit's poly CD parameter sw_polycd moves only lint and leaves dlc, so it shifts the current but not the channel charge. The run gives both devices a renamed copy of the kit's lvt subcircuit with BSIM4 xl set to the shift, which moves both lengths. At ff_cold, +5 nm through xl gave +0.707 mV against +0.681 mV with the drawn lengths 0.155 and 0.23 um.
 
