@@ -199,56 +199,56 @@ From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar
    * - function_typical
      - conversion gain, whole channel after calibration, typical
      - 7.6 to 8.4 uV/e
-     - 7.935
-     - 7.935
+     - 7.864
+     - 7.864
      - tt
      - schematic, extracted core
      - met on the schematic
    * - function
      - conversion gain, whole channel after calibration, every corner
      - 6 to 10 uV/e
-     - 9.436
-     - 7.935
+     - 9.335
+     - 7.864
      - ff_cold
      - schematic, extracted core
      - met on the schematic
    * - row_transfer
      - row transfer, word line to 1/512 of the 0.5 V swing
      - at most 2 us
-     - 1.68
-     - 1.446
+     - 1.674
+     - 1.438
      - ss_hot
      - schematic, extracted core
      - met on the schematic
    * - row_transfer_stretch
      - row transfer, stretch
      - at most 1 us
-     - 1.68
-     - 1.446
+     - 1.674
+     - 1.438
      - ss_hot
      - schematic, extracted core
      - missed on the schematic (stretch)
    * - inl
      - integral nonlinearity over the 0.5 V swing
      - at most 0.5 %
-     - 0.02323
-     - 0.006935
-     - ff_cold
+     - 0.02539
+     - 0.005884
+     - ss_cold
      - schematic, extracted core
      - met on the schematic
    * - offset
      - residual column offset after calibration, mean +/- 3 sigma
      - -10 to 10 mV
-     - 5.278
-     - -3.256 to 3.271
+     - 4.899
+     - -4.049 to 2.877
      - ff_cold, 3sigma of 20 samples
      - schematic, extracted core
      - met on the schematic
    * - offset_untrimmed
      - column offset before calibration, mean +/- 3 sigma (reported)
      - reported
-     - -6.447 to 6.358
-     - -5.888 to 4.037
+     - -7.475 to 7.546
+     - -7.475 to 5.505
      -
      - schematic, extracted core
      - measured on the schematic (stretch)
@@ -263,16 +263,16 @@ From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar
    * - noise
      - output noise, read configuration, 1 kHz to 1 GHz, .noise estimate without pixel and reset kTC
      - at most 1 mV
-     - 0.7756
-     - 0.6629
+     - 0.7698
+     - 0.6587
      - ff_cold temp=105
      - schematic, extracted core
      - met on the schematic
    * - noise_stretch
      - output noise, stretch
      - at most 0.6 mV
-     - 0.7756
-     - 0.6629
+     - 0.7698
+     - 0.6587
      - ff_cold temp=105
      - schematic, extracted core
      - missed on the schematic (stretch)
@@ -287,32 +287,32 @@ From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar
    * - stability_reset
      - OTA loop phase margin, reset configuration
      - at least 60 deg
-     - 61.01
-     - 70.1
+     - 60.74
+     - 68.03
      - ss_cold
      - schematic, extracted core
      - met on the schematic
    * - stability_read
      - OTA loop phase margin, read configuration
      - at least 60 deg
-     - 99.72
-     - 99.72
+     - 99.68
+     - 99.68
      - tt
      - schematic, extracted core
      - met on the schematic
    * - startup
      - bias start-up, supply valid to OTA bias within 1% of final, fast and slow supply ramps
      - at most 2 us
-     - 0.8843
-     - 0 to 0.7273
+     - 0.8888
+     - 0 to 0.7301
      - ss_hot ramp=1e-06
      - schematic, extracted core
      - met on the schematic
    * - model_agreement
      - row transfer time, model against the transistor channel
      - at most 15 %
-     - 7.262
-     - 5.165
+     - 7.363
+     - 5.185
      - ff_cold
      - model against the schematic channel
      - met on the schematic
@@ -375,8 +375,8 @@ From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar
    * - model_row_time
      - row transfer time of the Python model, from the OTA's block runs at the corner
      - at most 2 us
-     - 1.653
-     - 1.521
+     - 1.648
+     - 1.513
      - ss_hot
      - model
      - met on the schematic
@@ -391,39 +391,39 @@ From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar
    * - follower_spread
      - spread of the held level minus the bus at the dark level, outside the calibration loop
      - at most 0.8 mV
-     - 0.5986
-     - 0.5944
+     - 0.5448
+     - 0.5428
      - ss_hot, sigma of 20 samples
      - schematic, extracted core
      - met on the schematic
    * - noise_every_code
      - output noise at 105 C, the largest of trim codes 1, 16 and 30, .noise estimate; a correlated double sampling read is sqrt(2) times it
      - at most 0.85 mV
-     - 0.7756
-     - 0.6629
+     - 0.7698
+     - 0.6587
      - ff_cold temp=105
      - schematic, extracted core
      - met on the schematic
    * - dac_filter_noise
      - output noise of the trim DAC's bias filter resistor at code 1, where the DAC's difference is largest; it must be simulated, since a kit resistor that ngspice makes noiseless would flatter every noise figure
      - at least 0.01 mV
-     - 0.05786
-     - 0.07662
+     - 0.05763
+     - 0.07614
      - ss_cold temp=105
      - schematic, extracted core
      - met on the schematic
    * - droop
      - held level at full scale, change over the converter's 1.5 us window with the amplifier reset one clock behind the hold
      - -0.25 to 0.25 mV
-     - -0.02711
-     - -0.0139
+     - -0.02699
+     - -0.0135
      - ss_hot
      - schematic, extracted core
      - met on the schematic
    * - droop_fast_hot
      - held-level droop over the converter's window at fast process, 1.98 V and 105 C, where the hold leaks most
      - -0.25 to 0.25 mV
-     - -0.01696
+     - -0.01662
      -
      - ff_cold temp=105 vdd=1.98
      - schematic, extracted core
@@ -431,16 +431,16 @@ From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar
    * - offset_sigma
      - residual column offset after calibration, 1 sigma, which the comparator's own offset sets
      - at most 1 mV
+     - 1.452
      - 1.154
-     - 1.088
      - ff_cold, sigma of 20 samples
      - schematic, extracted core
      - missed on the schematic
    * - bus_offset_spread
      - column offset at the bus: spread of the calibrated dark level at the bus about its mean, the follower's common shift, 1 sigma (reported)
      - reported
-     - 1.018 to 1.289
-     - 1.268
+     - 1.154 to 1.539
+     - 1.257
      -
      - schematic, extracted core
      - measured on the schematic (stretch)
@@ -465,8 +465,8 @@ From ``signoff run signoff/core.toml`` (its output folder build/signoff/core, ve
    * - ota_gain_top
      - open-loop gain with the output at the top of the swing (1.25 V) and both inputs at 0.75 V
      - at least 74 dB
-     - 81.02
-     - 97.42
+     - 80.63
+     - 96.14
      - ss_hot
      - extracted layout
      - met
@@ -513,7 +513,7 @@ From ``signoff run signoff/core.toml`` (its output folder build/signoff/core, ve
    * - dac_bypass_settle
      - units' gate bias within 1 mV of its filtered value after pwr_ok, bypass closed, 1 us supply ramp
      - at most 2.4 us
-     - 1.914
+     - 1.913
      - 1.455
      - ss_cold
      - extracted layout
@@ -522,30 +522,30 @@ From ``signoff run signoff/core.toml`` (its output folder build/signoff/core, ve
      - step on the units' gate bias when the bypass opens
      - -1 to 1 mV
      - -0.5926
-     - -0.4669
+     - -0.4673
      - ff_cold
      - extracted layout
      - met
    * - feedback_injection
      - untrimmed reset-switch charge onto Cf from one release, at the output
      - -1.2 to 1.2 mV
-     - -1.074
-     - -0.6322
-     - ss_cold
+     - -0.5948
+     - -0.5948
+     - tt
      - extracted layout
      - met
    * - feedback_on_resistance
      - reset-switch on-resistance at 0.75 V
      - at most 4 kOhm
-     - 1.662
-     - 0.6529
+     - 1.76
+     - 0.7504
      - ss_hot
      - extracted layout
      - met
 
 .. end rows
 
-Every binding row of the specification is met in these runs. One row of the project's own is missed and stands in signoff/pending: the calibrated offset's sigma is 0.82 to 1.15 mV against 1.0 mV, because the release step after calibration, outside the loop, spreads by 0.6 to 1.0 mV sigma on its own while the comparator's own offset is 0.63 to 0.68 mV sigma (comparator_offset bench, 20 samples at each corner). Two stretch rows are missed and gate nothing: the row time is 1.68 us at ss_hot against the 1 us stretch, and the output noise is 0.776 mV at ff_cold and 105 C (code 1) against the 0.6 mV stretch (a .noise estimate). The noise rows take the largest of trim codes 1, 16 and 30, and include the DAC filter resistor's own noise. The bus buffer's p-well to deep n-well junction is a linear 240 fF estimate, not the kit's pw2dn diode, whose cell moved the follower's level by 47 mV and stalled the transient at ss_hot; with the kit's junction parameters and no series resistance the row times match the linear capacitor's (doc/failures.rst, Deep n-well diode model in transient). That item stays open in signoff/pending. The sample_hold, comparator and bus_buffer are simulated from their schematics with estimated wire loads.
+Every binding row of the specification is met in these runs. One row of the project's own is missed and stands in signoff/pending: the calibrated offset's sigma is 1.01 to 1.45 mV against 1.0 mV, because the release step after calibration, outside the loop, spreads by 0.8 to 1.3 mV sigma on its own while the comparator's own offset is 0.63 to 0.68 mV sigma (comparator_offset bench, 20 samples at each corner). Two stretch rows are missed and gate nothing: the row time is 1.67 us at ss_hot against the 1 us stretch, and the output noise is 0.770 mV at ff_cold and 105 C (code 1) against the 0.6 mV stretch (a .noise estimate). The noise rows take the largest of trim codes 1, 16 and 30, and include the DAC filter resistor's own noise. The bus buffer's p-well to deep n-well junction is a linear 240 fF estimate, not the kit's pw2dn diode, whose cell moved the follower's level by 47 mV and stalled the transient at ss_hot; with the kit's junction parameters and no series resistance the row times match the linear capacitor's (doc/failures.rst, Deep n-well diode model in transient). That item stays open in signoff/pending. The sample_hold, comparator and bus_buffer are simulated from their schematics with estimated wire loads.
 
 Model
 -----

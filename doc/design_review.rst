@@ -29,12 +29,12 @@ First review
      - Comparator kickback moves the floating hold capacitor while a driven vref does not.
      - misses the offset row
      - ref_hold samples vref through a second sample_hold, so kickback and pedestal are common mode.
-     - calibration bench, kickback_mv (hold minus ref_hold 50 ns after the first comparator clock): means of 0.38 to 0.51 mV at the four corners and -0.13 to 1.24 mV over their 20 mismatch samples, against the 1.1 mV budget (one ss_cold sample read 13.5 mV from a supply-ramp glitch of the kit buffer that the bench took for the first clock; the bench now looks from 2 us on).
+     - calibration bench, kickback_mv (hold minus ref_hold 50 ns after the first comparator clock): means of 0.21 to 0.39 mV at the four corners and -0.37 to 0.91 mV over their 20 mismatch samples, against the 1.1 mV budget (one ss_cold sample read 13.5 mV from a supply-ramp glitch of the kit buffer that the bench took for the first clock; the bench now looks from 2 us on).
    * - 4
      - The noise budget took gamma of 2/3, so noise at 105 C on low MIM reaches 1.4 to 1.9 mV.
      - misses the noise row
      - 3.35 pF holds with the OTA's tail, pair and folding sources scaled with them, 0.5 um and longer mirror and DAC sinks, noise budgeted at ff and 105 C.
-     - noise row at every corner at codes 1, 16 and 30: 0.568 to 0.776 mV (a .noise estimate), met. The bench prints the noise of each device group at the worst code; with the OTA extracted its devices form one group.
+     - noise row at every corner at codes 1, 16 and 30: 0.565 to 0.770 mV (a .noise estimate), met. The bench prints the noise of each device group at the worst code; with the core extracted flat its devices form one group, and the DAC filter's resistors another.
    * - 5
      - A regular-threshold reset gate is nearly off at ss_cold, and a wide one injects beyond the trim range.
      - misses stability_reset or the offset row
@@ -120,7 +120,7 @@ Third review
      - Row time was taken on the hold node, and at ss_hot the held level climbed by about 0.5 mV/us from junction leakage into the summing node.
      - row transfer at 105 C uncertain
      - Row time is measured on the bus. The reset switch and its dummy share one inn diffusion and sit in a p-well of their own on vref over deep n-well, so the summing node's junctions see no bias.
-     - transfer bench: row_transfer 1.68 us at ss_hot; drift_mv_per_us 0.0005 to 0.16 at the four corners.
+     - transfer bench: row_transfer 1.67 us at ss_hot; drift_mv_per_us 0.0005 to 0.16 at the four corners.
    * - 15
      - The trim word changed on the edge that closed the reset switch, and the output swung at each trial start.
      - stress on the loop
@@ -130,12 +130,12 @@ Third review
      - Comparator kickback reached -2.05 mV over the mismatch samples.
      - margin
      - The kickback landed on two unequal nodes: the hold carried the follower's gate and ref_hold did not. A second 80/1 gate on ref_hold, its drain, source and body on the bus, balances them.
-     - calibration bench, kickback_mv: -0.13 to 1.24 mV over the 20 samples at each corner.
+     - calibration bench, kickback_mv: -0.37 to 0.91 mV over the 20 samples at each corner.
    * - 17
      - The first residual budget left out kickback, the hold pedestal mismatch and the drift from release to hold.
      - misses the offset row
      - Every term is now inside the simulated offset rows, which run the calibration and the release at every corner under mismatch.
-     - offset row (met, worst 5.3 mV at ff_cold), feedback_injection row in signoff/core.toml.
+     - offset row (met, worst 4.9 mV at ff_cold), feedback_injection row in signoff/core.toml.
    * - 18
      - With decisions in reset, any unbalanced coupling from rst or rst_b to inn stays in the output, and the drawn block puts rst beside inn.
      - misses the offset row after extraction
@@ -145,7 +145,7 @@ Third review
      - A follower of 20 um2 spreads by about 1.2 mV sigma outside the loop.
      - column offset at the bus over 10 mV
      - Follower at 80/1 (four fingers), with its balance device of the same size.
-     - follower_spread row, and bus_offset_spread: the calibrated dark level at the bus spreads by 1.02 to 1.29 mV sigma about its mean (fourth review, 26).
+     - follower_spread row, and bus_offset_spread: the calibrated dark level at the bus spreads by 1.15 to 1.54 mV sigma about its mean (fourth review, 26).
    * - 20
      - A crossings configuration inside signoff/ would add to every CI run.
      - CI time
@@ -155,7 +155,7 @@ Third review
 Fourth review
 -------------
 
-The drawn core, the model and the datasheet were read with runs of their own, and the cases below came of it. Figures are from the last whole ``signoff run signoff/jalcar.toml`` (schematic channel with the extracted ota, trim_dac and feedback) and ``signoff run signoff/core.toml`` unless a row names another run.
+The drawn core, the model and the datasheet were read with runs of their own, and the cases below came of it. Figures are from the last whole ``signoff run signoff/jalcar.toml`` (schematic channel with the extracted core cell) and ``signoff run signoff/core.toml`` unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +170,7 @@ The drawn core, the model and the datasheet were read with runs of their own, an
      - The noise bench held the trim at code 16, where the DAC's shared gate bias reaches both folding nodes almost equally. At code c the difference is 2c - 31 units, and at ff_cold and 105 C codes 1 and 30 read 1.254 and 1.082 mV against 0.854 mV at code 16.
      - misses the noise row for columns far from mid-code
      - The noise bench runs codes 1, 16 and 30 and prints the largest. The DAC's gate bias passes 2.4 MOhm of high_po poly onto about 12 pF (pole 4.6 to 6.9 kHz) from a diode branch at 8 uA, and the OTA's tail mirrors vbn directly, since the tail bias chain's noise turned differential at the extreme codes (doc/failures.rst).
-     - noise row and noise_every_code (0.85 mV) at every corner: 0.568 to 0.776 mV, the most at code 1 at ff_cold (codes 16 and 30 read 0.714 and 0.719 mV there), a .noise estimate. dac_filter_noise row: the filter resistor's own noise, 0.058 to 0.102 mV at code 1, must stay above zero, because the kit's xhigh poly is noiseless in ngspice.
+     - noise row and noise_every_code (0.85 mV) at every corner: 0.565 to 0.770 mV, the most at code 1 at ff_cold (codes 16 and 30 read 0.710 and 0.715 mV there), a .noise estimate. dac_filter_noise row: the filter resistor's own noise, 0.058 to 0.101 mV at code 1, must stay above zero, because the kit's xhigh poly is noiseless in ngspice.
    * - 22
      - The 1 GOhm dc path across Cf put its pole with Cf at 8 kHz, inside the band, and lowered the noise below it.
      - figure flattered
@@ -180,7 +180,7 @@ The drawn core, the model and the datasheet were read with runs of their own, an
      - Transient benches ran at the default gmin, which set the drift and moved the row time.
      - figures set by the solver
      - gmin of 1e-15 in both configurations' options.
-     - transfer bench: drift_mv_per_us 0.0005 to 0.16 over the corners, the most at ss_hot; row_transfer 1.68 us at ss_hot.
+     - transfer bench: drift_mv_per_us 0.0005 to 0.16 over the corners, the most at ss_hot; row_transfer 1.67 us at ss_hot.
    * - 24
      - At full scale and 105 C the held level climbed 0.12 to 0.16 mV/us, because the comparator's tail floated while its clock was low and its input on the hold conducted.
      - margin at risk
@@ -190,12 +190,12 @@ The drawn core, the model and the datasheet were read with runs of their own, an
      - The search ends where the comparator reads zero, so it carries the comparator's offset, and the calibrated spread narrowed only to 1.40 to 1.72 mV sigma. The datasheet said the comparator's offset was nulled.
      - false claim, margin
      - Comparator pair 32/6 in four fingers, latch nfets 8/0.5, drain precharge pfets 4/0.5: 0.63 to 0.68 mV sigma over 20 samples at each corner (comparator_offset bench). The datasheet's sentence is corrected.
-     - offset_sigma row (1.0 mV): 0.82 to 1.15 mV, missed at tt, ss_hot and ff_cold, and listed in signoff/pending. The release step after calibration lies outside the loop and spreads by 0.6 to 1.0 mV sigma on its own over the corners.
+     - offset_sigma row (1.0 mV): 1.01 to 1.45 mV, missed at every corner, and listed in signoff/pending (0.82 to 1.15 mV in the run before the core was assembled, whose mismatch draws fell on the devices in another order). The release step after calibration lies outside the loop and spreads by 0.8 to 1.3 mV sigma on its own over the corners.
    * - 26
      - The column offset at the bus was given by adding two spreads in power, not per sample.
      - figure not measured
      - The calibration bench prints bus_dark_mv, the calibrated dark level at the bus minus vref, for each sample. Its mean is the follower's shift, common to every column, and its spread about the mean is the column offset at the bus.
-     - bus_offset_spread row (reported): sigma 1.02 to 1.29 mV, 3 sigma 3.1 to 3.9 mV, about means of -530 to -437 mV.
+     - bus_offset_spread row (reported): sigma 1.15 to 1.54 mV, 3 sigma 3.5 to 4.6 mV, about means of -530 to -437 mV.
    * - 34
      - ``make channel``, the main job, failed on a clean clone because it did not build the drawn core's GDS.
      - the main job fails for a new user
@@ -212,9 +212,9 @@ The drawn core, the model and the datasheet were read with runs of their own, an
      - The datasheet names the converter's window, 1.5 us from the hold's opening, and the transfer bench holds through it with the amplifier reset one clock behind.
      - droop rows, as for 24.
 
-The larger comparator pair also moved the calibrated level by about +1.2 mV at tt: at the decision, 1.5 ns after the clock edge, hold and ref_hold drop by 80 to 107 mV together and differ by about 1.15% of that, which is outside the comparator (the two nodes' fast-edge capacitance). It is inside the offset row's mean and is not trimmed out. One ss_cold mismatch sample of the last whole run read a dark step of +21.6 mV against -6 to -8 mV in the others; dark_step_mv is printed and holds no row, and its cause was not found.
+The larger comparator pair also moved the calibrated level by about +1.2 mV at tt: at the decision, 1.5 ns after the clock edge, hold and ref_hold drop by 80 to 107 mV together and differ by about 1.15% of that, which is outside the comparator (the two nodes' fast-edge capacitance). It is inside the offset row's mean and is not trimmed out. One ss_cold mismatch sample of the last whole run read a dark step of +21.5 mV against -6 to -8 mV in the others, as one did in the run before the core was assembled; dark_step_mv is printed and holds no row, and its cause was not found.
 
-The trim step grew smaller with the OTA's larger input gm: 0.68 mV at ff_cold (model bench), which leaves a range of about +/-10.5 mV there against the +/-14.5 mV budget. The untrimmed offset reaches -6.4 to 6.4 mV (mean and 3 sigma) over the corners, and no sample of the last whole run ended at code 0 or 31.
+The trim step grew smaller with the OTA's larger input gm: 0.68 mV at ff_cold (model bench), which leaves a range of about +/-10.5 mV there against the +/-14.5 mV budget. The untrimmed offset reaches -7.5 to 7.5 mV (mean and 3 sigma) over the corners, and the samples of the last whole run ended between codes 11 and 20.
 
 Fifth review
 ------------
