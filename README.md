@@ -94,7 +94,7 @@ Pass the tests (the measurement code's unit tests, the drawn core, the review be
 
     make test
 
-Both install the Python packages of requirements.txt first. `.ci/run` also installs the system packages and calls `make test`. `make layout` draws the core into build/gds/ (never committed), `make layout-png` redraws its pictures, and `make crossings` runs the crossing corners once. `make curves` reruns the channel benches at every corner and the logic's flow and redraws the datasheet's curves in doc/, `make datasheet` regenerates the datasheet's table from the last whole runs in build/signoff/, and `make model-records` runs the model's long records into doc/model_records.rst.
+Both install the Python packages of requirements.txt first. `.ci/run` also installs the system packages and calls `make test`. `make layout` draws the core into build/gds/ (never committed), `make layout-png` redraws its pictures, `make crossings` runs the crossing corners once, and `make release-robustness` runs the release charge under a common process shift once. `make curves` reruns the channel benches at every corner and the logic's flow and redraws the datasheet's curves in doc/, `make datasheet` regenerates the datasheet's table from the last whole runs in build/signoff/, and `make model-records` runs the model's long records into doc/model_records.rst.
 
 ## Verification
 
