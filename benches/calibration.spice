@@ -37,7 +37,9 @@ xcontrol clk pwr_ok dec row_rst row_sample trim4 trim3 trim2 trim1 trim0 rst sam
 
 .control
 save v(vdd) v(vref) v(bus) v(xdut.xcore.hold) v(xdut.xcore.ref_hold) v(xdut.xcore.sample_buffered) v(xdut.xcore.cmp_clk_buffered) v(xdut.rst_buffered) v(cal_done) v(cal_error) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 1n 15.2u 0 1n
+* a 2 ns step limit moves every printed offset by 0.01 to 0.03 mV against 1 ns (tt, ss_hot, ff_cold) and takes
+* two thirds of the time, which the 84 runs of the sampled rows need
+tran 1n 15.2u 0 2n
 
 * calibration time from supply valid
 let supply_share = v(vdd) / vecmax(v(vdd))
