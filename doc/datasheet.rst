@@ -239,16 +239,16 @@ From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar
    * - offset
      - residual column offset after calibration, mean +/- 3 sigma
      - -10 to 10 mV
-     - 4.899
-     - -4.049 to 2.877
+     - 4.903
+     - -4.056 to 2.883
      - ff_cold, 3sigma of 20 samples
      - schematic, extracted core
      - met on the schematic
    * - offset_untrimmed
      - column offset before calibration, mean +/- 3 sigma (reported)
      - reported
-     - -7.475 to 7.546
-     - -7.475 to 5.505
+     - -7.474 to 7.552
+     - -7.474 to 5.502
      -
      - schematic, extracted core
      - measured on the schematic (stretch)
@@ -391,8 +391,8 @@ From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar
    * - follower_spread
      - spread of the held level minus the bus at the dark level, outside the calibration loop
      - at most 0.8 mV
-     - 0.5448
-     - 0.5428
+     - 0.5447
+     - 0.543
      - ss_hot, sigma of 20 samples
      - schematic, extracted core
      - met on the schematic
@@ -431,16 +431,16 @@ From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar
    * - offset_sigma
      - residual column offset after calibration, 1 sigma, which the comparator's own offset sets
      - at most 1 mV
-     - 1.452
-     - 1.154
+     - 1.453
+     - 1.157
      - ff_cold, sigma of 20 samples
      - schematic, extracted core
      - missed on the schematic
    * - bus_offset_spread
      - column offset at the bus: spread of the calibrated dark level at the bus about its mean, the follower's common shift, 1 sigma (reported)
      - reported
-     - 1.154 to 1.539
-     - 1.257
+     - 1.153 to 1.537
+     - 1.26
      -
      - schematic, extracted core
      - measured on the schematic (stretch)

@@ -214,7 +214,7 @@ The drawn core, the model and the datasheet were read with runs of their own, an
 
 The larger comparator pair also moved the calibrated level by about +1.2 mV at tt: at the decision, 1.5 ns after the clock edge, hold and ref_hold drop by 80 to 107 mV together and differ by about 1.15% of that, which is outside the comparator (the two nodes' fast-edge capacitance). It is inside the offset row's mean and is not trimmed out. One ss_cold mismatch sample of the last whole run read a dark step of +21.5 mV against -6 to -8 mV in the others, as one did in the run before the core was assembled; dark_step_mv is printed and holds no row, and its cause was not found.
 
-The trim step grew smaller with the OTA's larger input gm: 0.68 mV at ff_cold (model bench), which leaves a range of about +/-10.5 mV there against the +/-14.5 mV budget. The untrimmed offset reaches -7.5 to 7.5 mV (mean and 3 sigma) over the corners, and the samples of the last whole run ended between codes 11 and 20.
+The trim step grew smaller with the OTA's larger input gm: 0.68 mV at ff_cold (model bench), which leaves a range of about +/-10.5 mV there against the +/-14.5 mV budget. The untrimmed offset reaches -7.5 to 7.6 mV (mean and 3 sigma) over the corners, and the samples of the last whole run ended between codes 11 and 20.
 
 Fifth review
 ------------

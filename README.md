@@ -54,7 +54,7 @@ The full reference is doc/datasheet.rst, with every row, its source and its curv
 | INL over 0.5 V | 0.5% | 0.025% | ss_cold | met |
 | residual offset at the hold, mean and 3 sigma | +/-10 mV | -4.0 to 4.9 mV | tt, ff_cold; every corner, 20 samples each | met |
 | residual offset at the hold, sigma (project row) | 1.0 mV | 1.45 mV | ff_cold; 1.01 mV at ss_cold, 1.15 at tt, 1.18 at ss_hot | missed, in signoff/pending |
-| untrimmed offset, mean and 3 sigma | reported | -7.5 to 7.5 mV | every corner, 20 samples each | reported |
+| untrimmed offset, mean and 3 sigma | reported | -7.5 to 7.6 mV | every corner, 20 samples each | reported |
 | calibration time | 10 us | 6.10 us | every corner | met |
 | output noise at 105 C, largest of codes 1, 16 and 30 (.noise estimate) | 1 mV | 0.770 mV | ff_cold, code 1 | met (0.6 mV stretch missed) |
 | the same against what a CDS read needs (project row) | 0.85 mV | 0.770 mV | ff_cold, code 1 | met |
