@@ -1195,7 +1195,7 @@ def draw_core(leaves):
 
     # the DAC's supplies: vdd down a met3 line from its port to the OTA's pfet ring, its substrate ring
     # down the OTA's right side to the end of a vss track of the OTA
-    vdd_x = dac_x + 54.085
+    vdd_x = dac["vdd"][1]
     sheet.via2(vdd_x, dac_y - 44.0)
     sheet.rect("m3", vdd_x - 0.25, 174.2, vdd_x + 0.25, dac_y - 44.0)
     sheet.via2(vdd_x, 174.45)
@@ -1205,20 +1205,21 @@ def draw_core(leaves):
     sheet.rect("m2", 34.04, 102.21, 34.36, dac_y - 92.535)
     sheet.rect("m2", 33.0, 102.21, 34.36, 102.53)
 
-    # folding nodes: the DAC's met3 outputs down to the OTA's trunks, each with the same jog
-    for trunk, line in ((2.4, dac_x + 38.76), (5.6, dac_x + 40.8)):
+    # folding nodes: the DAC's met3 outputs down to the OTA's trunks, each with the same jog,
+    # at the x where each leaf labels the net
+    for net in ("fold_a", "fold_b"):
+        trunk, line = ota[net][1], dac[net][1]
         sheet.rect("m3", line - 0.25, 159.75, line + 0.25, dac_y - 91.0)
         sheet.rect("m3", min(trunk, line) - 0.25, 159.75, max(trunk, line) + 0.25, 160.25)
         sheet.rect("m3", trunk - 0.25, 148.0, trunk + 0.25, 160.25)
-    sheet.label("m3", 2.4, 155.0, "fold_a")
-    sheet.label("m3", 5.6, 155.0, "fold_b")
+        sheet.label("m3", trunk, 155.0, net)
 
     # vbn: the DAC's met3 input across the gap between the cells and down to the OTA's mirror trunk
-    vbn_x = dac_x + 42.77
+    vbn_x, trunk = dac["vbn"][1], ota["vbn"][1]
     sheet.rect("m3", vbn_x - 0.25, 173.35, vbn_x + 0.25, dac_y - 91.0)
-    sheet.rect("m3", vbn_x - 0.25, 173.35, 20.25, 173.85)
-    sheet.rect("m3", 19.75, 75.0, 20.25, 173.85)
-    sheet.label("m3", 20.0, 120.0, "vbn")
+    sheet.rect("m3", vbn_x - 0.25, 173.35, trunk + 0.25, 173.85)
+    sheet.rect("m3", trunk - 0.25, 75.0, trunk + 0.25, 173.85)
+    sheet.label("m3", trunk, 120.0, "vbn")
 
     # ports with no strap, labelled where their leaf labels them
     for ports, names in ((ota, ("iref", "vdd", "vss")), (feedback, ("rst",)),
