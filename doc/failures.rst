@@ -232,3 +232,13 @@ Wire resistance on the whole core
 ---------------------------------
 
 The assembled core was first extracted with wire resistance, so that the release charge's contact resistance would be in every channel bench. Magic's extraction gave 32,000 resistors, and the transfer bench at tt took 8 min 53 s against 53 s with capacitance only (``signoff sim signoff/jalcar.toml transfer --corner tt --samples 0``), which the CI time cannot carry over 20 mismatch samples at four corners. The core cell is now extracted with capacitance only. The feedback leaf keeps its own extraction with wire resistance in both configurations, where the benches that open the loop use it: the reset_switch bench, whose release charge is the row, and the loop-gain and model benches. At tt, with the leaves as then drawn, the rc run read a row time of 1.456 us and droop of -0.017 mV against 1.449 us and -0.014 mV with capacitance only.
+
+Tail fault against the assembled core
+-------------------------------------
+
+The planted fault that halves the OTA's tail first narrowed the tail's fingers. That made the strip lower, so every ring above it moved and the OTA's outline changed. In the patched copy the core's straps, drawn at fixed places, no longer met the OTA's trunks: LVS of the core lost vdd, inn, fold_a, fold_b and vbn, the transfer bench found a singular node in the core, and the faults check reported an error instead of a failed row. The patch now puts the gates of half the tail fingers on vss, which keeps the drawing's outline, and the row transfer fails as meant (2.65 us at tt, ``signoff sim signoff/jalcar.toml transfer --corner tt --samples 0`` in a patched copy).
+
+CI time with the core cell
+--------------------------
+
+The first clean-clone CI with the core cell took 161 CPU-minutes against 150, most of it in the calibration bench's 84 sampled runs at a 1 ns step limit. At 2 ns the printed offsets moved by 0.01 to 0.03 mV at tt, ss_hot and ff_cold (``signoff sim signoff/jalcar.toml calibration --corner C --samples 0``) and a run took about two thirds of the time, so the bench now runs at 2 ns and CI took 132 CPU-minutes.
