@@ -3,6 +3,8 @@ jalcar loop stability
 
 .param rst_level=0
 .param sample_level=0
+.param code=16
+.param voltage_ac=1 current_ac=0
 
 * supply and references
 vsupply vdd 0 {vdd}
@@ -11,12 +13,12 @@ rrefsrc vdd iref 20meg
 vvref vref_source 0 0.75
 rvref vref_source vref 1k
 
-* configuration from the two parameters, trim at mid code
-vtrim4 trim4 0 {vdd}
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+* configuration and trim code from the parameters
+vtrim4 trim4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vtrim3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vtrim2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vtrim1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vtrim0 trim0 0 {vdd * (floor(code) - 2 * floor(code / 2))}
 vrst rst 0 {rst_level*vdd}
 vsample sample 0 {sample_level*vdd}
 vcmp cmp_clk 0 0
@@ -29,7 +31,10 @@ cbus bus 0 2p
 cdec dec 0 5f
 
 * loop broken at the OTA's inverting gate
-vinject ota_inn bitline dc 0 ac 1
+* The input pair's gate loads the bitline, so the loop gain is formed from a voltage and a current
+* injection. Codes 0, 16 and 31 are run because the calibration can leave the channel at any code.
+vinject bitline ota_inn dc 0 ac {voltage_ac}
+iinject 0 bitline dc 0 ac {current_ac}
 * dc path across the feedback capacitor, a 1e12 H choke: a short at dc, open above a few hertz
 ldc bitline out 1e12
 
@@ -38,73 +43,31 @@ xdut vdd 0 iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst s
 .option gmin=1e-15
 
 .control
+set wr_singlescale
+set wr_vecnames
 
-* reset tracking
-alterparam rst_level=1
-alterparam sample_level=1
-reset
-ac dec 40 1k 10g
-let loop = -v(bitline) / v(ota_inn)
-let loop_db = db(loop)
-let loop_phase = 180 / pi * cph(loop)
-meas ac crossover when loop_db=0 fall=1
-meas ac phase_at find loop_phase at=crossover
-let margin = 180 + phase_at
-set reset_tracking = "$&margin"
+set configurations = ( reset_tracking reset_holding read_tracking read_holding )
+set resets = ( 1 1 0 0 )
+set samples = ( 1 0 1 0 )
 
-* reset holding
-alterparam rst_level=1
-alterparam sample_level=0
-reset
-ac dec 40 1k 10g
-let loop = -v(bitline) / v(ota_inn)
-let loop_db = db(loop)
-let loop_phase = 180 / pi * cph(loop)
-meas ac crossover when loop_db=0 fall=1
-meas ac phase_at find loop_phase at=crossover
-let margin = 180 + phase_at
-set reset_holding = "$&margin"
+foreach index 1 2 3 4
+  set configuration = $configurations[$index]
+  alterparam rst_level=$resets[$index]
+  alterparam sample_level=$samples[$index]
+  foreach code 0 16 31
+    alterparam code=$code
+    reset
 
-* read tracking
-alterparam rst_level=0
-alterparam sample_level=1
-reset
-ac dec 40 1k 10g
-let loop = -v(bitline) / v(ota_inn)
-let loop_db = db(loop)
-let loop_phase = 180 / pi * cph(loop)
-meas ac crossover when loop_db=0 fall=1
-meas ac phase_at find loop_phase at=crossover
-let margin = 180 + phase_at
-set read_tracking = "$&margin"
+    * voltage injection
+    ac dec 40 1k 10g
+    wrdata stability_{$configuration}_code{$code}_voltage.dat v(bitline) i(vinject)
 
-* read holding
-alterparam rst_level=0
-alterparam sample_level=0
-reset
-ac dec 40 1k 10g
-let loop = -v(bitline) / v(ota_inn)
-let loop_db = db(loop)
-let loop_phase = 180 / pi * cph(loop)
-meas ac crossover when loop_db=0 fall=1
-meas ac phase_at find loop_phase at=crossover
-let margin = 180 + phase_at
-set read_holding = "$&margin"
-
-* the lower margin of the two hold states
-let reset_margins = vector(2)
-let reset_margins[0] = $reset_tracking
-let reset_margins[1] = $reset_holding
-let read_margins = vector(2)
-let read_margins[0] = $read_tracking
-let read_margins[1] = $read_holding
-let pm_reset_deg = vecmin(reset_margins)
-let pm_read_deg = vecmin(read_margins)
-echo "pm_reset_deg = $&pm_reset_deg"
-echo "pm_read_deg = $&pm_read_deg"
-echo "pm_reset_tracking_deg = $reset_tracking"
-echo "pm_reset_holding_deg = $reset_holding"
-echo "pm_read_tracking_deg = $read_tracking"
-echo "pm_read_holding_deg = $read_holding"
+    * current injection
+    alter @vinject[acmag]=0
+    alter @iinject[acmag]=1
+    ac dec 40 1k 10g
+    wrdata stability_{$configuration}_code{$code}_current.dat v(bitline) i(vinject)
+  end
+end
 .endc
 .end
