@@ -40,7 +40,13 @@ ldc bitline out 1e12
 
 xdut vdd 0 iref vref bitline ota_inn out bus trim4 trim3 trim2 trim1 trim0 rst sample cmp_clk bias_fast dec channel_open
 
-.option gmin=1e-15
+* operating point
+* In the read configuration only the choke closes the dc loop, and the open holds float. The operating
+* point then failed at some corners and codes and fell back to a transient one, in which the choke
+* cannot carry current, so the output railed. A start at the reset level and 1e15 Ohm from every
+* node to ground, far outside the band, let it converge.
+.option gmin=1e-15 rshunt=1e15
+.nodeset v(out)=0.75 v(bitline)=0.75 v(ota_inn)=0.75
 
 .control
 set wr_singlescale
