@@ -29,12 +29,12 @@ First review
      - Comparator kickback moves the floating hold capacitor while a driven vref does not.
      - misses the offset row
      - ref_hold samples vref through a second sample_hold, so kickback and pedestal are common mode.
-     - calibration bench, kickback_mv (hold minus ref_hold 50 ns after the first comparator clock): means of 0.21 to 0.39 mV at the four corners and -0.37 to 0.91 mV over their 20 mismatch samples, against the 1.1 mV budget (one ss_cold sample read 13.5 mV from a supply-ramp glitch of the kit buffer that the bench took for the first clock; the bench now looks from 2 us on).
+     - calibration bench, kickback_mv (hold minus ref_hold 50 ns after the first comparator clock): means of 0.23 to 0.41 mV at the four corners and -0.31 to 1.13 mV over their 20 mismatch samples, against the 1.1 mV budget, which one ff_cold sample exceeds by 0.03 mV (one ss_cold sample read 13.5 mV from a supply-ramp glitch of the kit buffer that the bench took for the first clock; the bench now looks from 2 us on).
    * - 4
      - The noise budget took gamma of 2/3, so noise at 105 C on low MIM reaches 1.4 to 1.9 mV.
      - misses the noise row
      - 3.35 pF holds with the OTA's tail, pair and folding sources scaled with them, 0.5 um and longer mirror and DAC sinks, noise budgeted at ff and 105 C.
-     - noise row at every corner at codes 1, 16 and 30: 0.565 to 0.770 mV (a .noise estimate), met. The bench prints the noise of each device group at the worst code; with the core extracted flat its devices form one group, and the DAC filter's resistors another.
+     - noise row at every corner at codes 1, 16 and 30: 0.563 to 0.763 mV (a .noise estimate), met. The bench prints the noise of each device group at the worst code; with the core extracted flat its devices form one group, and the DAC filter's resistors another.
    * - 5
      - A regular-threshold reset gate is nearly off at ss_cold, and a wide one injects beyond the trim range.
      - misses stability_reset or the offset row
@@ -81,7 +81,7 @@ Second review
    * - 2
      - After calibration rst and sample are independent. With the hold open the OTA loses its 2 pF load, and the reset loop's crossover rises into the pole of the reset switch and the bitline.
      - misses stability_reset
-     - A second sample_hold connects 2 pF to the OTA output whenever sample is low, through a kit delay cell that opens the hold gate first. At tt the margin went from 43 to 77 degrees, and in the last whole run the lower of the two states is 68 degrees at ff_cold. The keeper connects with the level of its last connection, so the OTA output is pulled by up to 0.7 V when a hold starts (channel bench at tt). The hold gate is open by then and the next reset restores the output.
+     - A second sample_hold connects 2 pF to the OTA output whenever sample is low, through a kit delay cell that opens the hold gate first. At tt the margin went from 43 to 77 degrees. The keeper connects with the level of its last connection, so the OTA output is pulled by up to 0.7 V when a hold starts (channel bench at tt). The hold gate is open by then and the next reset restores the output.
      - stability bench, pm_reset_deg is the lower of pm_reset_tracking_deg and pm_reset_holding_deg.
 
 Third review
@@ -105,22 +105,22 @@ Third review
      - A reset while a row is held took the OTA's 2 pF load away.
      - misses stability_reset in use
      - The keeper hold loads the output while sample is low, and the stability bench reports the lower margin of both hold states.
-     - stability_reset: 61.0 degrees at ss_cold at worst.
+     - stability_reset: 68.1 degrees at ss_cold at worst (double injection, codes 0, 16 and 31).
    * - 12
      - The offset rows sampled mismatch at typical only.
      - offset under mismatch unproven
      - The locked offset rows name the four corners and signoff draws 20 seeds at each; the make target that stood in is gone.
-     - offset row: -3.3 to 5.3 mV (mean and 3 sigma) over the four corners.
+     - offset row: -4.7 to 4.6 mV (mean and 3 sigma) over the four corners.
    * - 13
      - The follower's threshold mismatch comes after the comparator and reaches the bus untrimmed.
      - column offset at the bus unreported
      - The calibration bench prints follower_shift_mv, and a project row holds its spread.
-     - follower_spread row: sigma 0.59 to 0.60 mV at every corner (20 samples each).
+     - follower_spread row: sigma 0.61 to 0.62 mV at every corner (20 samples each).
    * - 14
      - Row time was taken on the hold node, and at ss_hot the held level climbed by about 0.5 mV/us from junction leakage into the summing node.
      - row transfer at 105 C uncertain
      - Row time is measured on the bus. The reset switch and its dummy share one inn diffusion and sit in a p-well of their own on vref over deep n-well, so the summing node's junctions see no bias.
-     - transfer bench: row_transfer 1.67 us at ss_hot; drift_mv_per_us 0.0005 to 0.16 at the four corners.
+     - transfer bench: row_transfer 1.69 us at ss_hot; drift_mv_per_us 0.0005 to 0.16 at the four corners.
    * - 15
      - The trim word changed on the edge that closed the reset switch, and the output swung at each trial start.
      - stress on the loop
@@ -130,22 +130,22 @@ Third review
      - Comparator kickback reached -2.05 mV over the mismatch samples.
      - margin
      - The kickback landed on two unequal nodes: the hold carried the follower's gate and ref_hold did not. A second 80/1 gate on ref_hold, its drain, source and body on the bus, balances them.
-     - calibration bench, kickback_mv: -0.37 to 0.91 mV over the 20 samples at each corner.
+     - calibration bench, kickback_mv: -0.31 to 1.13 mV over the 20 samples at each corner.
    * - 17
      - The first residual budget left out kickback, the hold pedestal mismatch and the drift from release to hold.
      - misses the offset row
      - Every term is now inside the simulated offset rows, which run the calibration and the release at every corner under mismatch.
-     - offset row (met, worst 4.9 mV at ff_cold), feedback_injection row in signoff/core.toml.
+     - offset row (met, worst -4.7 mV at tt), feedback_injection row in signoff/core.toml.
    * - 18
      - With decisions in reset, any unbalanced coupling from rst or rst_b to inn stays in the output, and the drawn block puts rst beside inn.
      - misses the offset row after extraction
      - rst and rst_b face inn at equal distance on poly, li and met1, with a vss met2 line between their met2 lines, and the inn riser runs between vss shields. The switch's poly runs 1.35 um past its diffusion beside the inn column, which puts about 15 aF more from rst onto inn than from rst_b and centres the release charge over the corners with wire resistance extracted (fifth review, 27 and 28).
-     - signoff/core.toml, feedback_injection row on the block extracted with wire resistance at every corner (-0.59 to +0.26 mV) and feedback_on_resistance; offset rows with the extracted core.
+     - signoff/core.toml, feedback_injection row on the block extracted with wire resistance at every corner (-0.71 to +0.03 mV) and feedback_on_resistance; offset rows with the extracted core.
    * - 19
      - A follower of 20 um2 spreads by about 1.2 mV sigma outside the loop.
      - column offset at the bus over 10 mV
      - Follower at 80/1 (four fingers), with its balance device of the same size.
-     - follower_spread row, and bus_offset_spread: the calibrated dark level at the bus spreads by 1.15 to 1.54 mV sigma about its mean (fourth review, 26).
+     - follower_spread row, and bus_offset_spread: the calibrated dark level at the bus spreads by 1.31 to 1.53 mV sigma about its mean (fourth review, 26).
    * - 20
      - A crossings configuration inside signoff/ would add to every CI run.
      - CI time
@@ -170,7 +170,7 @@ The drawn core, the model and the datasheet were read with runs of their own, an
      - The noise bench held the trim at code 16, where the DAC's shared gate bias reaches both folding nodes almost equally. At code c the difference is 2c - 31 units, and at ff_cold and 105 C codes 1 and 30 read 1.254 and 1.082 mV against 0.854 mV at code 16.
      - misses the noise row for columns far from mid-code
      - The noise bench runs codes 1, 16 and 30 and prints the largest. The DAC's gate bias passes 2.4 MOhm of high_po poly onto about 12 pF (pole 4.6 to 6.9 kHz) from a diode branch at 8 uA, and the OTA's tail mirrors vbn directly, since the tail bias chain's noise turned differential at the extreme codes (doc/failures.rst).
-     - noise row and noise_every_code (0.85 mV) at every corner: 0.565 to 0.770 mV, the most at code 1 at ff_cold (codes 16 and 30 read 0.710 and 0.715 mV there), a .noise estimate. dac_filter_noise row: the filter resistor's own noise, 0.058 to 0.101 mV at code 1, must stay above zero, because the kit's xhigh poly is noiseless in ngspice.
+     - noise row and noise_every_code (0.85 mV) at every corner: 0.563 to 0.763 mV, the most at code 1 at ff_cold (codes 16 and 30 read 0.704 and 0.709 mV there), a .noise estimate. dac_filter_noise row: the filter resistor's own noise, 0.058 to 0.101 mV at code 1, must stay above zero, because the kit's xhigh poly is noiseless in ngspice.
    * - 22
      - The 1 GOhm dc path across Cf put its pole with Cf at 8 kHz, inside the band, and lowered the noise below it.
      - figure flattered
@@ -180,22 +180,22 @@ The drawn core, the model and the datasheet were read with runs of their own, an
      - Transient benches ran at the default gmin, which set the drift and moved the row time.
      - figures set by the solver
      - gmin of 1e-15 in both configurations' options.
-     - transfer bench: drift_mv_per_us 0.0005 to 0.16 over the corners, the most at ss_hot; row_transfer 1.67 us at ss_hot.
+     - transfer bench: drift_mv_per_us 0.0005 to 0.16 over the corners, the most at ss_hot; row_transfer 1.69 us at ss_hot.
    * - 24
      - At full scale and 105 C the held level climbed 0.12 to 0.16 mV/us, because the comparator's tail floated while its clock was low and its input on the hold conducted.
      - margin at risk
      - The comparator's tail is pulled to vdd with its drains while the clock is low, and the tail switch runs from a delayed clock.
-     - droop row at every corner and droop_fast_hot (fast process, 1.98 V, 105 C), 0.25 mV over the converter's 1.5 us window: -0.027 to -0.004 mV. comparator_park bench (make review): no current into either input.
+     - droop row at every corner and droop_fast_hot (fast process, 1.98 V, 105 C), 0.25 mV over the converter's 1.5 us window: -0.027 to -0.002 mV. comparator_park bench (make review): no current into either input.
    * - 25
      - The search ends where the comparator reads zero, so it carries the comparator's offset, and the calibrated spread narrowed only to 1.40 to 1.72 mV sigma. The datasheet said the comparator's offset was nulled.
      - false claim, margin
      - Comparator pair 32/6 in four fingers, latch nfets 8/0.5, drain precharge pfets 4/0.5: 0.63 to 0.68 mV sigma over 20 samples at each corner (comparator_offset bench). The datasheet's sentence is corrected.
-     - offset_sigma row (1.0 mV): 1.01 to 1.45 mV, missed at every corner, and listed in signoff/pending (0.82 to 1.15 mV in the run before the core was assembled, whose mismatch draws fell on the devices in another order). The release step after calibration lies outside the loop and spreads by 0.8 to 1.3 mV sigma on its own over the corners.
+     - offset_sigma row (1.0 mV): 1.13 to 1.41 mV, missed at every corner, and listed in signoff/pending (0.82 to 1.15 mV in the run before the core was assembled, whose mismatch draws fell on the devices in another order). The release step after calibration lies outside the loop and spreads by 0.8 to 1.3 mV sigma on its own over the corners.
    * - 26
      - The column offset at the bus was given by adding two spreads in power, not per sample.
      - figure not measured
      - The calibration bench prints bus_dark_mv, the calibrated dark level at the bus minus vref, for each sample. Its mean is the follower's shift, common to every column, and its spread about the mean is the column offset at the bus.
-     - bus_offset_spread row (reported): sigma 1.15 to 1.54 mV, 3 sigma 3.5 to 4.6 mV, about means of -530 to -437 mV.
+     - bus_offset_spread row (reported): sigma 1.31 to 1.53 mV, 3 sigma 3.9 to 4.6 mV, about means of -530 to -437 mV.
    * - 34
      - ``make channel``, the main job, failed on a clean clone because it did not build the drawn core's GDS.
      - the main job fails for a new user
@@ -205,7 +205,7 @@ The drawn core, the model and the datasheet were read with runs of their own, an
      - A filter pole far below the band leaves every DAC unit off at the first trial, so the search runs to a rail.
      - blocks calibration, offset and start-up
      - The logic's bias_fast closes a bypass across the filter's resistor from power-up through the first 10 clocks of a 14-clock bias wait, then opens it 4 clocks before the first trial, so the search nulls the step it leaves.
-     - core.toml rows on the trim DAC: pole 4.6 to 6.9 kHz (10 kHz), settled within 1 mV 1.09 to 1.91 us after pwr_ok (2.4 us, when the bypass opens) and a step of -0.59 to -0.32 mV (1 mV). calibration_time 6.10 us and startup 0.88 us at worst, and the logic bench checks bias_fast in every clock.
+     - core.toml rows on the trim DAC: pole 4.6 to 6.9 kHz (10 kHz), settled within 1 mV 1.09 to 1.91 us after pwr_ok (2.4 us, when the bypass opens) and a step of -0.59 to -0.32 mV (1 mV). calibration_time 6.10 us and startup 0.89 us at worst, and the logic bench checks bias_fast in every clock.
    * - 41
      - The droop row named no read length, and droop acts from each hold's opening to its conversion.
      - row unfounded
@@ -214,7 +214,7 @@ The drawn core, the model and the datasheet were read with runs of their own, an
 
 The larger comparator pair also moved the calibrated level by about +1.2 mV at tt: at the decision, 1.5 ns after the clock edge, hold and ref_hold drop by 80 to 107 mV together and differ by about 1.15% of that, which is outside the comparator (the two nodes' fast-edge capacitance). It is inside the offset row's mean and is not trimmed out. One ss_cold mismatch sample of the last whole run read a dark step of +21.5 mV against -6 to -8 mV in the others, as one did in the run before the core was assembled; dark_step_mv is printed and holds no row, and its cause was not found.
 
-The trim step grew smaller with the OTA's larger input gm: 0.68 mV at ff_cold (model bench), which leaves a range of about +/-10.5 mV there against the +/-14.5 mV budget. The untrimmed offset reaches -7.5 to 7.6 mV (mean and 3 sigma) over the corners, and the samples of the last whole run ended between codes 11 and 20.
+The trim step grew smaller with the OTA's larger input gm: 0.68 mV at ff_cold (model bench), which leaves a range of about +/-10.5 mV there against the +/-14.5 mV budget. The untrimmed offset reaches -7.6 to 7.1 mV (mean and 3 sigma) over the corners, and the samples of the last whole run ended between codes 11 and 20.
 
 Fifth review
 ------------
@@ -234,7 +234,7 @@ The release charge was extracted with wire resistance and the three leaves were 
      - With wire resistance extracted the release charge read -1.25, -1.03, -0.43 and -1.57 mV at tt, ss_cold, ss_hot and ff_cold against +/-1.2 mV. The switch's inn side had three contacts, and 1.46 um of its 2.4 um drain had none.
      - misses the feedback block's row
      - Seven contacts along the whole width of the switch's source and drain, 0.08 um from the gate, and the dummy on a diffusion of its own contacted on both sides. The feedback leaf is extracted with wire resistance in both configurations, and the charge is centred on that extraction by the switch's poly running on beside the inn column (doc/failures.rst, Release charge with the reset switch contacted along its width).
-     - feedback_injection row in signoff/core.toml: -0.59 to +0.26 mV over the corners, on-resistance 0.44 to 1.76 kOhm.
+     - feedback_injection row in signoff/core.toml: -0.71 to +0.03 mV over the corners, on-resistance 0.44 to 1.76 kOhm.
    * - 28
      - The release charge was centred by about an attofarad of coupling. rst and rst_b sat at equal distance from inn on metal but not on poly, and ran side by side unshielded for 6 um.
      - margin at risk
@@ -260,5 +260,10 @@ The release charge was extracted with wire resistance and the three leaves were 
      - margin
      - vdd met3 shield trunks beside out and beside fold_b, and the fold tracks reordered, so that fold_a and fold_b carry 77.9 and 77.7 fF of wiring in the OTA's extraction and 84.4 fF each in the core's. The DAC's bottom unit row drains into the channel below it, so both dummy rows see mirror-image channels, and its p-tap ring keeps 0.75 um from the outer diffusion on every side. The inverters sit on a p-tap strap and an n-well ring of their own.
      - ``signoff extract signoff/core.toml ota`` and ``core``; DRC and LVS in signoff/core.toml.
+   * - 42
+     - Single injection overstated the reset margin. Double injection gave 50.9 degrees at ss_cold.
+     - misses stability_reset
+     - Wide sampling gate between two poly resistors that set the lead zero.
+     - stability bench, codes 0, 16 and 31: 68.1 degrees at worst.
 
 The mirror sinks, the cascode mirror and the boost pair are now drawn ABBA with two fingers a side. The split fingers cost about 1.2 dB of open-loop gain at every corner (80.6 dB at ss_hot against the 74 dB row).

@@ -242,3 +242,23 @@ CI time with the core cell
 --------------------------
 
 The first clean-clone CI with the core cell took 161 CPU-minutes against 150, most of it in the calibration bench's 84 sampled runs at a 1 ns step limit. At 2 ns the printed offsets moved by 0.01 to 0.03 mV at tt, ss_hot and ff_cold (``signoff sim signoff/jalcar.toml calibration --corner C --samples 0``) and a run took about two thirds of the time, so the bench now runs at 2 ns and CI took 132 CPU-minutes.
+
+Reset phase margin by double injection
+--------------------------------------
+
+The stability bench first broke the loop at the OTA's inverting gate with one series voltage source and took -v(bitline)/v(ota_inn) as the loop gain, at trim code 16 alone. That ratio is the loop gain only where the impedance into the gate side is far above that of the driving side. The 67.2/0.5 lvt input pair's gate is not small against the bitline behind the closed reset switch, so the bench overstated the reset margin by 2.6 degrees at tt and 7.4 at ss_cold, and the read margin by about 13 degrees. The bench now forms the loop gain from a voltage and a current injection at the same break (Tian, Visvanathan, Hantgan and Kundert, "Striving for small-signal stability", IEEE Circuits and Devices Magazine, January 2001) and takes the lowest margin over trim codes 0, 16 and 31. On the channel as it was, the reset margin was then 65.4 degrees at tt, 50.9 at ss_cold (code 31, keeper), 71.7 at ss_hot and 61.2 at ff_cold (``signoff sim signoff/jalcar.toml stability --corner C``).
+
+The hold is the OTA's compensation capacitor, and it is reached through the sampling gate. At ss_cold the gate's on-resistance of several kOhm turned the load resistive from about 13 MHz, the loop gain stayed near 2 up to 30 MHz, and the crossover rose to 45 to 47 MHz. There the OTA's transconductance, with its output shorted, lags by 47 to 69 degrees, from the poles of fold_a (near 55 MHz) and of the mirror node (near 50 MHz). At tt and ff_cold the gate is about 1 kOhm or less, and the margin is what those poles leave at a crossover of 20 to 28 MHz.
+
+Four routes were tried first, each in hand runs of the bench's double injection on the extracted leaves with the schematic holds, the lowest over codes 0, 16 and 31 and both reset states:
+
+1. The reset switch shorted raised the margin at ss_cold by 4 degrees only.
+2. Mirror sinks of 0.75/2 instead of 0.75/4 raised the mirror pole, but the ss_cold crossover rose with it to 55 MHz and the margin fell to 48.4 degrees.
+3. Folding sources 25% wider, for more current in the cascodes, gave 54.9 degrees at ss_cold, 69.4 at tt and 66.6 at ff_cold, and at ss_hot the transconductance fell to 373 uS at 10 MHz because a device left saturation.
+4. The gate alone twice as wide gave 68.3 degrees at ss_cold but 58.1 at tt, 62.6 at ss_hot and 57.0 at ff_cold. The gate's resistance is the loop's lead zero, too large at ss_cold and too small at the other corners.
+
+The kept fix gives the zero a resistance that moves little over the corners. The gate is three times as wide (nfet 6/0.15, pfet 12/0.35, dummies and driver scaled with it), and a res_high_po_1p41 of 1 um length, 0.43 kOhm at ff_cold to 0.59 kOhm at ss_hot, sits on each side of it. A single res_high_po_0p69 of about 1 kOhm in front of the gate gave the same margins, but the pedestal at 0.7 V rose from 0.05 mV to 0.39 mV at tt and 0.67 mV at ff_cold (sample_switch bench), because the half-size dummies assume that the gate's charge splits evenly between its two sides. With half the resistance on each side it is 0.01 to 0.04 mV. At 1.4 V the pfet leaves +1.0 to +1.3 mV in either placement, against 0.05 mV without resistors. The reset margin is 68.1 degrees at ss_cold and 70.7 to 71.3 degrees at the other corners, the read margin 85.2 to 87.1 degrees (``signoff sim signoff/jalcar.toml stability --corner C``).
+
+In the whole run with the kept fix (``signoff run signoff/jalcar.toml``, the schematic channel with the extracted core) every other row still holds. The row time is 1.69 us at ss_hot against 1.67 us before, the INL 0.085% at ff_cold against 0.025%, because the pedestal now grows towards the top of the swing, and the follower's spread 0.62 mV against 0.54 mV. The release charge in ``signoff run signoff/core.toml`` moved to -0.71 to +0.03 mV from -0.60 to +0.26 mV, since the keeper's gate loads the output, and ``make release-robustness`` stays within -0.84 to +0.25 mV.
+
+The operating point of the read configuration, where only the choke closes the dc loop and the open holds float, failed in two of these runs and fell back to a transient one, in which the choke carries no current, so the output railed. The bench now starts from the reset level with a 1e15 Ohm shunt on every node.
