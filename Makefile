@@ -38,7 +38,7 @@ setup:
 unit: setup
 	python3 -m pytest -q tests
 
-# whole channel at typical, calibration then two rows
+# whole channel at typical, calibration then three rows
 CHANNEL_RUN := build/signoff/jalcar.sim.channel/spec/channel/tt
 
 .PHONY: channel
@@ -112,7 +112,7 @@ release-robustness: rtl layout
 CROSSING_CORNERS := ff_hot_low ss_hot_low ff_cold_high
 CROSSING_BENCHES := stability noise startup transfer comparator reset_switch sample_switch
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),crossings:$(bench):$(corner)) \
-	core_crossings:core_trim_dac:$(corner)) crossings:full_well:ss_hot_low
+	core_crossings:core_trim_dac:$(corner)) crossings:full_well:ss_hot_low crossings:full_well:ff_hot_low
 
 .PHONY: crossings
 crossings: rtl layout

@@ -11,7 +11,7 @@ ss_hot_low    ss       1.62 V  105 C  low
 ff_cold_high  ff       1.98 V  -40 C  high
 ============  =======  ======  =====  ====================
 
-``make crossings`` runs every block's shortest bench at each of them once through ``signoff sim ... --samples 0``, the trim DAC's bench in the drawn-core configuration, and the full 10 fC row on low MIM at 1.62 V (benches/full_well.spice at ss_hot_low). The figures below are from its last run, with the sample-and-hold's gate between its two poly resistors and the stability bench's double injection, on the channel schematic with the extracted core cell, or with the extracted ota, trim_dac and feedback leaves and the core's straps where a bench opens the loop (sample_hold, comparator and bus_buffer schematic); the logs are in build/crossings/.
+``make crossings`` runs every block's shortest bench at each of them once through ``signoff sim ... --samples 0``, the trim DAC's bench in the drawn-core configuration, and the full 10 fC row on low MIM at 1.62 V and 105 C (benches/full_well.spice at ss_hot_low and ff_hot_low). The figures below are from its last run, the full-well row at ff_hot_low from a later run of the same command on the same design, with the sample-and-hold's gate between its two poly resistors and the stability bench's double injection, on the channel schematic with the extracted core cell, or with the extracted ota, trim_dac and feedback leaves and the core's straps where a bench opens the loop (sample_hold, comparator and bus_buffer schematic); the logs are in build/crossings/.
 
 .. list-table::
    :header-rows: 1
@@ -83,12 +83,12 @@ ff_cold_high  ff       1.98 V  -40 C  high
      - 0.510 to 0.514 uA
      - 0.4 to 0.6 uA, monotonic (all three monotonic)
    * - full 10 fC row, row time on the bus (full_well)
-     - not run
+     - 2.15 us for a 0.574 V swing, fails
      - 1.94 us for a 0.577 V swing
      - not run
      - 2 us or less
 
-Every figure is inside its limit or budget, so no case was mended and none is listed in signoff/pending. Three are close. At ss_hot_low the reset margin is 60.8 degrees (keeper, code 16), where the low MIM corner shrinks the hold, the OTA's compensation capacitor. At ff_hot_low the row takes 1.98 us, and the full-well row at ss_hot_low 1.94 us: at 105 C on low MIM the summing node's leakage ramps the tracking output by 0.25 to 0.32 mV/us, which uses up part of the 1/512 band before the hold. The full-well row also swings the output to 1.33 V at 1.62 V, where the OTA's gain is falling.
+Every figure of a row of the specification is inside its limit or budget, so no case was mended and none is listed in signoff/pending. The full 10 fC row at ff_hot_low fails the 2 us row time. It swings the output by 0.574 V, beyond the 0.5 V of the row, and the summing node's leakage ramps the tracking output by 0.50 mV/us. The datasheet's operating conditions limit the pixel charge to that of a 0.5 V swing for this reason. Three figures are close. At ss_hot_low the reset margin is 60.8 degrees (keeper, code 16), where the low MIM corner shrinks the hold, the OTA's compensation capacitor. At ff_hot_low the row takes 1.98 us, and the full-well row at ss_hot_low 1.94 us: at 105 C on low MIM the summing node's leakage ramps the tracking output by 0.25 to 0.32 mV/us, which uses up part of the 1/512 band before the hold. Both full-well rows also swing the output to about 1.33 V at 1.62 V, where the OTA's gain is falling.
 
 Release charge under a common process shift
 -------------------------------------------

@@ -57,7 +57,7 @@ Pins
      - 1.62 to 1.98 V
    * - iref
      - input
-     - bias current of 5 uA into the channel (the benches give it 20 MOhm of output resistance)
+     - bias current of 5 uA into the channel (the benches give it 20 MOhm of output resistance). The start-up row and the trim DAC's bypass figures hold with iref at 5 uA before the supply ramps. With iref ramping up with the supply, the start-up fails its 2 us at ss_hot.
    * - vref
      - input
      - reference and reset level, 0.75 V (the benches drive it through 1 kOhm)
@@ -112,8 +112,8 @@ Operating conditions
      - 2 pF
      -
    * - pixel charge
-     - 0 to 10 fC (62,400 e-)
-     -
+     - 0 to 10 fC (62,400 e-) at typical, and no more than the charge of a 0.5 V swing. With low capacitor models 10 fC swings further, and such a row fails the 2 us row time at fast process, 1.62 V and 105 C.
+     - a 0.5 V swing at every corner, and 10 fC on low MIM at 1.62 V and 105 C (doc/crossings.rst)
 
 The four corners of every run are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_cold (1.98 V, -40 C), with the slow corners on high and the fast on low resistor and capacitor models. The crossings of the ranges were run once outside CI and are recorded in doc/crossings.rst.
 
@@ -153,14 +153,18 @@ After cal_done, rst and sample follow row_rst and row_sample, and cmp_clk stays 
 
 .. image:: calibration_tt.png
 
-The waveform above is the channel bench at tt (the schematic channel with the extracted core cell) from the last whole ``signoff run signoff/jalcar.toml``, drawn by doc/plot_channel.py; ``make curves`` redraws it from ``signoff sim signoff/jalcar.toml channel --corner tt``. It shows power-up, bias_fast falling 2.4 us after pwr_ok, five trials in reset from code 16 to 16 by way of 24, 20, 18 and 17, the release after cal_done at 7.05 us, then a dark row and a full-scale row.
+The waveform above is the channel bench at tt (the schematic channel with the extracted core cell) from the last whole ``signoff run signoff/jalcar.toml``, drawn by doc/plot_channel.py; ``make curves`` redraws it from ``signoff sim signoff/jalcar.toml channel --corner tt``. It shows power-up, bias_fast falling 2.4 us after pwr_ok, five trials in reset from code 16 to 16 by way of 24, 20, 18 and 17, the release after cal_done at 7.05 us, then a dark row, a full-scale row and a second dark row.
 
 Row readout
 -----------
 
 A row starts with row_rst low, which opens the reset switch, and then the word line of the selected pixel. The output settles to 1/512 of the 0.5 V swing within the row time, and row_sample low then holds the level on the hold capacitor and the bus. row_rst high resets the amplifier for the next row one clock later, so the hold and the reset switch never conduct together.
 
+The word line stays high after row_rst rises until the reset loop has returned the pixel to vref (0.5 us in the channel bench). A word line that falls on the row_rst edge leaves the pixel charged, and its next read fails. In the channel bench at tt after a full-scale row, a word line falling with row_rst left the next dark row 1.34 mV high, and one falling 50 ns later left it 46 mV low (that bench with the word line's fall moved, on the schematic channel with the extracted core cell, run once outside CI).
+
 The column's converter samples the held level within a window of 1.5 us from the hold's opening. The transfer bench keeps the hold through that window with the amplifier reset one clock (200 ns) behind it and reports the held level's change over it as droop_mv.
+
+When row_sample rises at the end of the window, the hold returns its charge at the held level to the amplifier, and the reset loop must clear it before the next release. row_rst may fall for the next row no sooner than 1 us (5 clocks) after row_sample rises. The channel bench reads a dark row released at that interval after a full-scale row whose hold was kept through the window, and reports its level on the bus less that of the first dark row as dark_after_full_mv, at tt, ss_cold, ss_hot and ff_cold. A release 1.5 clocks (0.3 us) after row_sample rises fails 1/512 of the swing (0.98 mV): the dark row then read 1.33 mV high at tt and 1.26 mV at ss_cold (that bench with the release moved, on the same netlists, run once outside CI).
 
 .. image:: settling.png
 
@@ -426,6 +430,14 @@ From ``signoff run signoff/jalcar.toml`` (its output folder build/signoff/jalcar
      - -0.01749
      -
      - ff_cold temp=105 vdd=1.98
+     - schematic, extracted core
+     - met on the schematic
+   * - dark_after_full
+     - dark row after a full-scale row, released 1 us (5 clocks) after row_sample rises, its bus level less the first dark row's; the limit is 1/512 of the 0.5 V swing
+     - -0.98 to 0.98 mV
+     - 0.1013
+     - 0.0257
+     - ss_hot
      - schematic, extracted core
      - met on the schematic
    * - offset_sigma

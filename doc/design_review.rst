@@ -265,5 +265,10 @@ The release charge was extracted with wire resistance and the three leaves were 
      - misses stability_reset
      - Wide sampling gate between two poly resistors that set the lead zero.
      - stability bench, codes 0, 16 and 31: 68.1 degrees at worst.
+   * - 43
+     - Released 0.3 us after row_sample rose, a dark row after a full-scale row read 1.33 mV high at tt (run outside CI).
+     - misses 1/512 of swing
+     - Release at least 1 us after row_sample rises.
+     - dark_after_full row: 0.101 mV at ss_hot.
 
 The mirror sinks, the cascode mirror and the boost pair are now drawn ABBA with two fingers a side. The split fingers cost about 1.2 dB of open-loop gain at every corner (80.6 dB at ss_hot against the 74 dB row).

@@ -1,4 +1,4 @@
-"""Plots the whole-channel run at typical: calibration trials, then a dark and a full-scale row."""
+"""Plots the whole-channel run at typical: calibration trials, then a dark, a full-scale and a second dark row."""
 
 import sys
 

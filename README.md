@@ -60,10 +60,11 @@ The full reference is doc/datasheet.rst, with every row, its source and its curv
 | the same against what a CDS read needs (project row) | 0.85 mV | 0.763 mV | ff_cold, code 1 | met |
 | DAC filter resistor's own noise at code 1 (project row, .noise estimate) | above 0.01 mV | 0.058 mV | ss_cold, ss_hot | met |
 | held-level droop over the converter's 1.5 us window (project rows) | +/-0.25 mV | -0.027 mV | ss_hot; -0.017 mV at ff, 1.98 V, 105 C | met |
+| dark row released 1 us after a full-scale row's hold ends, less the first dark row, on the bus (project row) | +/-0.98 mV | 0.101 mV | ss_hot; 0.026 mV at tt | met |
 | power at 1.8 V, 27 C | 350 uW | 264 uW | ss_cold process | met |
 | phase margin, reset | 60 deg | 68.1 deg | ss_cold, keeper | met |
 | phase margin, read | 60 deg | 85.2 deg | ss_cold, hold tracking | met |
-| bias start-up, 1 us and 100 us ramps | 2 us | 0.89 us | ss_hot, 1 us ramp | met |
+| bias start-up, 1 us and 100 us ramps, iref at 5 uA before the supply ramps | 2 us | 0.89 us | ss_hot, 1 us ramp | met; with iref ramping up with the supply it fails 2 us at ss_hot |
 | comparator clocks with rst low during calibration (project row) | 0 | 0 | every corner | met |
 | follower spread, sigma of held level minus bus (project row) | 0.8 mV | 0.62 mV | every corner, 20 samples each | met |
 | column offset at the bus, sigma about the mean (project row) | reported | 1.53 mV | ff_cold, 20 samples each | reported |
@@ -76,9 +77,9 @@ The full reference is doc/datasheet.rst, with every row, its source and its curv
 
 The column offset at the bus is taken per sample from bus_dark_mv, the calibrated dark level at the bus minus vref. Its mean is the follower's level shift, -530 mV at ss_cold to -437 mV at ss_hot, which is common to every column. The column offset at the bus is the spread about that mean: 1.31 to 1.53 mV sigma, 3.9 to 4.6 mV at 3 sigma, over 20 samples at each corner. The held level drifts by 0.0005 to 0.16 mV/us while the amplifier tracks (transfer bench, drift_mv_per_us, the most at ss_hot), with gmin at 1e-15.
 
-The drawn core in `signoff run signoff/core.toml` (extracted leaves): zero DRC errors and an LVS match on each leaf and on the core cell; OTA open-loop gain at 1.25 V out 80.6 dB at worst (ss_hot) against 74 dB; DAC steps 0.474 to 0.514 uA over all 32 codes, monotonic; the DAC's bias filter pole at 4.6 to 6.9 kHz against 10 kHz, its gate bias within 1 mV 1.09 to 1.91 us after pwr_ok with the bypass closed (the logic opens it at 2.4 us) and a step of -0.59 to -0.31 mV when the bypass opens (trim_dac_bypass bench); feedback release charge -0.71 to +0.03 mV at the output and on-resistance 0.44 to 1.76 kOhm over the corners (reset_switch bench on the leaves with the core's straps, feedback extracted with wire resistance). `make release-robustness` moves the switch and its dummy together by +/-5 nm and the rst and rst_b couplings onto inn together by +/-10%; every case stays within -0.84 to +0.25 mV (doc/crossings.rst). The crossings of the specification's ranges were last run with the assembled core and the sample-and-hold's resistors and are recorded in doc/crossings.rst; every figure there is inside its limit, the reset margin at 1.62 V, 105 C on low MIM (60.8 degrees) the closest.
+The drawn core in `signoff run signoff/core.toml` (extracted leaves): zero DRC errors and an LVS match on each leaf and on the core cell; OTA open-loop gain at 1.25 V out 80.6 dB at worst (ss_hot) against 74 dB; DAC steps 0.474 to 0.514 uA over all 32 codes, monotonic; the DAC's bias filter pole at 4.6 to 6.9 kHz against 10 kHz, its gate bias within 1 mV 1.09 to 1.91 us after pwr_ok with the bypass closed and iref at 5 uA before the supply ramps (the logic opens it at 2.4 us) and a step of -0.59 to -0.31 mV when the bypass opens (trim_dac_bypass bench); feedback release charge -0.71 to +0.03 mV at the output and on-resistance 0.44 to 1.76 kOhm over the corners (reset_switch bench on the leaves with the core's straps, feedback extracted with wire resistance). `make release-robustness` moves the switch and its dummy together by +/-5 nm and the rst and rst_b couplings onto inn together by +/-10%; every case stays within -0.84 to +0.25 mV (doc/crossings.rst). The crossings of the specification's ranges were last run with the assembled core and the sample-and-hold's resistors and are recorded in doc/crossings.rst; every figure there is inside its limit, the reset margin at 1.62 V, 105 C on low MIM (60.8 degrees) the closest.
 
-The unlocked figures of the same run and of `make review` are in doc/design_review.rst. The main waveform below is the channel bench at tt from the last whole run (schematic channel with the extracted core): power-up, bias_fast falling 2.4 us after pwr_ok, five trials in reset, the release after cal_done at 7.05 us, then a dark row and a full-scale row.
+The unlocked figures of the same run and of `make review` are in doc/design_review.rst. The main waveform below is the channel bench at tt from the last whole run (schematic channel with the extracted core): power-up, bias_fast falling 2.4 us after pwr_ok, five trials in reset, the release after cal_done at 7.05 us, then a dark row, a full-scale row and a second dark row.
 
 ![channel at tt](doc/calibration_tt.png)
 
@@ -86,7 +87,7 @@ The unlocked figures of the same run and of `make review` are in doc/design_revi
 
 The project needs the machine's ngspice 45 with XSPICE, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which lists what is not met or not built yet.
 
-Run the whole channel at typical, with its calibration and two rows, and draw its waveform into build/channel_tt.png:
+Run the whole channel at typical, with its calibration and three rows, and draw its waveform into build/channel_tt.png:
 
     make channel
 
@@ -98,7 +99,7 @@ Both install the Python packages of requirements.txt first. `.ci/run` also insta
 
 ## Verification
 
-signoff/jalcar.toml is a configuration of kind models. It includes the locked signoff/jalcar.limits.toml unchanged and names one deck for each bench. The drawn leaves, the core cell and the kit driver cells are [[cell]] entries with their layout, so the channel benches simulate the core's flat extraction, straps included, and the loop-gain, model and reset_switch benches, which open the loop at the OTA's gate, simulate the leaves' own extractions (the feedback leaf with wire resistance) with the straps' extracted capacitance added. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_cold (1.98 V, -40 C), with high MIM and resistor models on the slow corners and low on the fast one. Transient benches use gear integration with chgtol of 1e-17, because a charge error on the summing node reaches the output divided by Cf, and every simulation runs with gmin of 1e-15, so that leakage and not the solver's conductance sets every drift. The transfer and linearity benches measure the gain first and rescale their pixel charge to a 0.5 V swing at each corner. The transfer bench then keeps the hold through the converter's 1.5 us window with the amplifier reset one clock behind it and prints the held level's change over it (droop_mv). The noise bench runs the read configuration at trim codes 1, 16 and 30, with a noiseless 1e12 H choke as the dc path across Cf, prints each code's noise and the largest as noise_mv, and splits the worst code's noise into device groups, among them the DAC filter's resistor. The stability bench breaks the loop at the OTA's inverting gate and forms the loop gain there from a voltage and a current injection (measure/loop_gain.py), because the input pair's gate loads the bitline, in both hold states of the reset and read configurations at trim codes 0, 16 and 31, and prints the lowest margin of each configuration. The calibration bench prints bus_dark_mv, the calibrated dark level at the bus minus vref, for each mismatch sample. The start-up bench times the channel's whole supply current to 1% of its final value, which covers the OTA's bias and everything mirrored from it. The planted fault tests/faults/follower_body_to_vss.patch ties the follower's body to vss and must fail the typical conversion gain.
+signoff/jalcar.toml is a configuration of kind models. It includes the locked signoff/jalcar.limits.toml unchanged and names one deck for each bench. The drawn leaves, the core cell and the kit driver cells are [[cell]] entries with their layout, so the channel benches simulate the core's flat extraction, straps included, and the loop-gain, model and reset_switch benches, which open the loop at the OTA's gate, simulate the leaves' own extractions (the feedback leaf with wire resistance) with the straps' extracted capacitance added. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_cold (1.98 V, -40 C), with high MIM and resistor models on the slow corners and low on the fast one. Transient benches use gear integration with chgtol of 1e-17, because a charge error on the summing node reaches the output divided by Cf, and every simulation runs with gmin of 1e-15, so that leakage and not the solver's conductance sets every drift. The transfer and linearity benches measure the gain first and rescale their pixel charge to a 0.5 V swing at each corner. The transfer bench then keeps the hold through the converter's 1.5 us window with the amplifier reset one clock behind it and prints the held level's change over it (droop_mv). The noise bench runs the read configuration at trim codes 1, 16 and 30, with a noiseless 1e12 H choke as the dc path across Cf, prints each code's noise and the largest as noise_mv, and splits the worst code's noise into device groups, among them the DAC filter's resistor. The stability bench breaks the loop at the OTA's inverting gate and forms the loop gain there from a voltage and a current injection (measure/loop_gain.py), because the input pair's gate loads the bitline, in both hold states of the reset and read configurations at trim codes 0, 16 and 31, and prints the lowest margin of each configuration. The channel bench keeps the full-scale row's hold through the converter's window, releases a second dark row 1 us after row_sample rises, and prints its level on the bus less the first dark row's (dark_after_full_mv). The calibration bench prints bus_dark_mv, the calibrated dark level at the bus minus vref, for each mismatch sample. The start-up bench times the channel's whole supply current to 1% of its final value, which covers the OTA's bias and everything mirrored from it. The planted fault tests/faults/follower_body_to_vss.patch ties the follower's body to vss and must fail the typical conversion gain.
 
 Three command benches run beside the decks. The model bench (measure/model_bench.py) runs short block runs of the channel core at the corner for the OTA's gm, open-loop gain over the swing, slew current and capacitances, computes the Python model's row time and runs its own transistor transfer deck, and prints their difference (model_agreement) and the model's row time, which a row of the project's own holds to 2 us. The logic bench (rtl/tb/run_logic.py) runs the self-checking Icarus testbench, with a calibration for every final code, both rails with cal_error, a pwr_ok drop in mid search and the hand-over at cal_done, and the reset test that counts unknown outputs. The flow bench (flow/run_flow.sh) takes rtl/jalcar_ctrl.sv through OpenROAD-flow-scripts on sky130hd at 5 MHz with the slow and fast Liberty and a 5% derate, and prints the setup and hold slack and the routing DRC and antenna counts. The planted faults tests/faults/ota_tail_half.patch (the OTA's tail mirror at half its ratio, in the schematic and the drawing together) must fail the row transfer and the model's row time, and tests/faults/rtl_decision_polarity.patch (the search's decision inverted) must fail the logic bench.
 
